@@ -1,0 +1,23 @@
+Hoist noise bench: input-referred noise in read mode
+.include ../netlist/hoist_channel.spice
+.include fixture.spice
+
+xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel
+
+Ven en_drive 0 {vdd_dig}
+Vboost boost_drive 0 0
+Vsig elem_p elem_sig dc 0 ac 1
+
+.control
+set num_threads=1
+
+* single-frequency sweeps, because meas can't read a noise plot
+noise v(outp,outn) vsig lin 1 10e6 10e6
+let vn_10meg_nv = inoise_spectrum * 1e9
+echo "vn_10meg_nv = $&vn_10meg_nv"
+
+noise v(outp,outn) vsig lin 1 500e3 500e3
+let vn_500k_nv = inoise_spectrum * 1e9
+echo "vn_500k_nv = $&vn_500k_nv"
+.endc
+.end

@@ -1,0 +1,39 @@
+Hoist wake bench: wake-up from power-down, then a 10 MHz tone in read mode
+.include ../netlist/hoist_channel.spice
+.include fixture.spice
+
+xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel
+
+* Sequencer timing from the bench: the wake request at 0.2 us, en and boost
+* two 50 MHz cycles later, boost released after hold_cycles = 100.
+.param t_request = 0.2u
+.param t_enable = 0.24u
+.param t_release = 2.24u
+.param edge = 200p
+
+Vwake wake_request 0 pwl(0 0 {t_request} 0 {t_request + edge} {vdd_dig})
+Ven en_drive 0 dc {vdd_dig} pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig})
+Vboost boost_drive 0 dc 0 pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig} {t_release} {vdd_dig} {t_release + edge} 0)
+
+* quiet until 5 us, then 0.5 mV at 10 MHz
+Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg 5u)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* read-mode operating point (DC values: en high, boost low)
+op
+let out_read = v(outp) - v(outn)
+wrdata wake_read.dat out_read
+
+save outp outn wake_request boost_drive elem_p elem_sig
+tran 1n 7u 0 1n
+let out = v(outp) - v(outn)
+let wake = v(wake_request)
+let boost = v(boost_drive)
+let sig = v(elem_p) - v(elem_sig)
+wrdata wake_tran.dat out wake boost sig
+.endc
+.end
