@@ -11,7 +11,8 @@ Vsig elem_p elem_sig dc 0 ac 1
 .control
 set num_threads=1
 
-* single-frequency sweeps, because meas can't read a noise plot
+* Every node stays saved, because a save list leaves .noise without data.
+* Single-frequency sweeps, because meas can't read a noise plot.
 noise v(outp,outn) vsig lin 1 10e6 10e6
 let vn_10meg_nv = inoise_spectrum * 1e9
 echo "vn_10meg_nv = $&vn_10meg_nv"
