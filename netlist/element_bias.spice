@@ -56,8 +56,17 @@ XMcasc_bottom bottom_casc bottom_casc bottom_casc_source vss sky130_fd_pr__nfet_
 XRcasc_bottom bottom_casc_source vss vss sky130_fd_pr__res_high_po_1p41 l=38 $ 0.45 V at 50 uA, 0.23 V across XMbottom
 
 * bottom cascode filter
-XRfilt_bottom_casc_gate bottom_casc bottom_casc_gate vss sky130_fd_pr__res_high_po_0p35 l=2000 $ 2 Mohm with 1.8 pF, 44 kHz
-XCbottom_casc_gate1 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one 30 x 30 unit
+* The bottom sink has the least degeneration of the four element-side sources, so its cascode
+* gate gets the most capacitance. The inp and inn sides then keep alike output admittances.
+XRfilt_bottom_casc_gate bottom_casc bottom_casc_gate vss sky130_fd_pr__res_high_po_0p35 l=2000 $ 2 Mohm with 14.6 pF, 5.5 kHz
+XCbottom_casc_gate1 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
+XCbottom_casc_gate2 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
+XCbottom_casc_gate3 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
+XCbottom_casc_gate4 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
+XCbottom_casc_gate5 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
+XCbottom_casc_gate6 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
+XCbottom_casc_gate7 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
+XCbottom_casc_gate8 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
 XMbypass_bottom_casc_gate_n bottom_casc_gate boost_hv bottom_casc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the release kick below 1 uA
 XMbypass_bottom_casc_gate_p bottom_casc_gate boost_hv_b bottom_casc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the release kick below 1 uA
 

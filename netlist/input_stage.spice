@@ -9,18 +9,19 @@ XM1 drain_p g1 inp inp sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=200 ad=464 a
 XM2 drain_n g2 inn inn sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=200 ad=464 as=468.6 pd=3258 ps=3291 $ gm 66 mS at 4 mA, 2/gms 30 ohm
 
 * cascodes
-XM3 x pair_casc_gate drain_p drain_p sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=25 ad=60.32 as=60.32 pd=423.5 ps=423.5 $ 1/gm 60 ohm against the XM1 drain node
-XM4 y pair_casc_gate drain_n drain_n sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=25 ad=60.32 as=60.32 pd=423.5 ps=423.5 $ 1/gm 60 ohm against the XM2 drain node
+XM3 x pair_casc_gate_p drain_p drain_p sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=25 ad=60.32 as=60.32 pd=423.5 ps=423.5 $ 1/gm 60 ohm against the XM1 drain node
+XM4 y pair_casc_gate_n drain_n drain_n sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=25 ad=60.32 as=60.32 pd=423.5 ps=423.5 $ 1/gm 60 ohm against the XM2 drain node
 
 * loads
-XRload_p1 vdd x vss sky130_fd_pr__res_high_po_2p85 l=7.04 $ four 900 ohm units, R_L 225 ohm for A1 6.3
-XRload_p2 vdd x vss sky130_fd_pr__res_high_po_2p85 l=7.04 $ four 900 ohm units, R_L 225 ohm for A1 6.3
-XRload_p3 vdd x vss sky130_fd_pr__res_high_po_2p85 l=7.04 $ four 900 ohm units, R_L 225 ohm for A1 6.3
-XRload_p4 vdd x vss sky130_fd_pr__res_high_po_2p85 l=7.04 $ four 900 ohm units, R_L 225 ohm for A1 6.3
-XRload_n1 vdd y vss sky130_fd_pr__res_high_po_2p85 l=7.04 $ four 900 ohm units, R_L 225 ohm for A1 6.3
-XRload_n2 vdd y vss sky130_fd_pr__res_high_po_2p85 l=7.04 $ four 900 ohm units, R_L 225 ohm for A1 6.3
-XRload_n3 vdd y vss sky130_fd_pr__res_high_po_2p85 l=7.04 $ four 900 ohm units, R_L 225 ohm for A1 6.3
-XRload_n4 vdd y vss sky130_fd_pr__res_high_po_2p85 l=7.04 $ four 900 ohm units, R_L 225 ohm for A1 6.3
+* Wide units, because the R_L mismatch of the two sides sets the CMRR under mismatch.
+XRload_p1 vdd x vss sky130_fd_pr__res_high_po_5p73 l=16.8 $ four 1040 ohm units, R_L 260 ohm keeps A1 at 6.3 with the drains bootstrapped
+XRload_p2 vdd x vss sky130_fd_pr__res_high_po_5p73 l=16.8 $ four 1040 ohm units, R_L 260 ohm keeps A1 at 6.3 with the drains bootstrapped
+XRload_p3 vdd x vss sky130_fd_pr__res_high_po_5p73 l=16.8 $ four 1040 ohm units, R_L 260 ohm keeps A1 at 6.3 with the drains bootstrapped
+XRload_p4 vdd x vss sky130_fd_pr__res_high_po_5p73 l=16.8 $ four 1040 ohm units, R_L 260 ohm keeps A1 at 6.3 with the drains bootstrapped
+XRload_n1 vdd y vss sky130_fd_pr__res_high_po_5p73 l=16.8 $ four 1040 ohm units, R_L 260 ohm keeps A1 at 6.3 with the drains bootstrapped
+XRload_n2 vdd y vss sky130_fd_pr__res_high_po_5p73 l=16.8 $ four 1040 ohm units, R_L 260 ohm keeps A1 at 6.3 with the drains bootstrapped
+XRload_n3 vdd y vss sky130_fd_pr__res_high_po_5p73 l=16.8 $ four 1040 ohm units, R_L 260 ohm keeps A1 at 6.3 with the drains bootstrapped
+XRload_n4 vdd y vss sky130_fd_pr__res_high_po_5p73 l=16.8 $ four 1040 ohm units, R_L 260 ohm keeps A1 at 6.3 with the drains bootstrapped
 
 * bias sinks
 XRsink_p1 sink_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ four 200 ohm units in parallel, 0.2 V drop
@@ -53,7 +54,6 @@ XMref_p ibp_is ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 
 * bias legs
 XMleg_sink sink_bias ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ 16 x reference, 160 uA into the sink replica
 XMleg_sink_casc sink_casc ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 5 x reference, 50 uA
-XMleg_pair_casc pair_casc ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 5 x reference, 50 uA
 XMleg_vcm vcm_bias ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2 x reference, 20 uA, one XM1 finger
 XMleg_inject inject_bias ibn_is vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 x reference, 80 uA into the injection replica
 XMleg_inject_casc inject_casc ibn_is vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 5 x reference, 50 uA
@@ -68,8 +68,13 @@ XMcasc_sink sink_casc sink_casc sink_casc_source vss sky130_fd_pr__nfet_g5v0d10v
 XRcasc_sink sink_casc_source vss vss sky130_fd_pr__res_high_po_1p41 l=38 $ 0.45 V at 50 uA, 0.25 V across the sink
 
 * sink cascode filter
-XRfilt_sink_casc_gate sink_casc sink_casc_gate vss sky130_fd_pr__res_high_po_0p35 l=2000 $ 2 Mohm with 1.8 pF, 44 kHz
-XCsink_casc_gate1 sink_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one 30 x 30 unit
+* The gate capacitance is large against the Cgd of both sink cascodes. Otherwise inp and inn
+* move the gate above the filter corner, and the sinks lose their output resistance there.
+XRfilt_sink_casc_gate sink_casc sink_casc_gate vss sky130_fd_pr__res_high_po_0p35 l=2000 $ 2 Mohm with 7.3 pF, 11 kHz
+XCsink_casc_gate1 sink_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four units hold the gate against the cascode Cgd
+XCsink_casc_gate2 sink_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four units hold the gate against the cascode Cgd
+XCsink_casc_gate3 sink_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four units hold the gate against the cascode Cgd
+XCsink_casc_gate4 sink_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four units hold the gate against the cascode Cgd
 XMbypass_sink_casc_gate_n sink_casc_gate boost_hv sink_casc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the release kick below 1 uA
 XMbypass_sink_casc_gate_p sink_casc_gate boost_hv_b sink_casc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the release kick below 1 uA
 
@@ -88,15 +93,27 @@ XCinject_casc_gate1 inject_casc_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 
 XMbypass_inject_casc_gate_n inject_casc_gate boost_hv inject_casc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the release kick below 1 uA
 XMbypass_inject_casc_gate_p inject_casc_gate boost_hv_b inject_casc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the release kick below 1 uA
 
-* pair cascode bias
-XMcasc_pair pair_casc pair_casc pair_casc_source pair_casc_source sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ current density of XM3
-XRcasc_pair pair_casc_source vss vss sky130_fd_pr__res_high_po_1p41 l=127 $ 1.47 V at 50 uA sets the XM1 drain
+* pair cascode bias, one leg a side
+* Each leg returns its 50 uA into inp or inn, which sets equal XM1 and XM2 drain-source voltages
+* whatever the element drop.
+XMleg_pair_casc_p pair_casc_p ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 5 x reference, 50 uA
+XMcasc_pair_p pair_casc_p pair_casc_p pair_casc_source_p pair_casc_source_p sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ current density of XM3
+XRcasc_pair_p pair_casc_source_p inp vss sky130_fd_pr__res_high_po_1p41 l=38 $ 0.45 V at 50 uA is the XM1 drain-source voltage
+XMleg_pair_casc_n pair_casc_n ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 5 x reference, 50 uA
+XMcasc_pair_n pair_casc_n pair_casc_n pair_casc_source_n pair_casc_source_n sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ current density of XM4
+XRcasc_pair_n pair_casc_source_n inn vss sky130_fd_pr__res_high_po_1p41 l=38 $ 0.45 V at 50 uA is the XM2 drain-source voltage
 
-* pair cascode filter
-XRfilt_pair_casc_gate pair_casc pair_casc_gate vss sky130_fd_pr__res_high_po_0p35 l=2000 $ 2 Mohm with 1.8 pF, 44 kHz
-XCpair_casc_gate1 pair_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one 30 x 30 unit
-XMbypass_pair_casc_gate_n pair_casc_gate boost_hv pair_casc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the release kick below 1 uA
-XMbypass_pair_casc_gate_p pair_casc_gate boost_hv_b pair_casc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the release kick below 1 uA
+* pair cascode filters
+* The gate capacitors return to inp and inn rather than to vss. The XM1 and XM2 drains then
+* follow their sources at every frequency, and a common-mode move sees no XM1 or XM2 gds.
+XRfilt_pair_casc_gate_p pair_casc_p pair_casc_gate_p vss sky130_fd_pr__res_high_po_0p35 l=2000 $ 2 Mohm with 1.8 pF, 44 kHz
+XCpair_casc_gate_p pair_casc_gate_p inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one 30 x 30 unit
+XMbypass_pair_casc_gate_p_n pair_casc_gate_p boost_hv pair_casc_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the release kick below 1 uA
+XMbypass_pair_casc_gate_p_p pair_casc_gate_p boost_hv_b pair_casc_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the release kick below 1 uA
+XRfilt_pair_casc_gate_n pair_casc_n pair_casc_gate_n vss sky130_fd_pr__res_high_po_0p35 l=2000 $ 2 Mohm with 1.8 pF, 44 kHz
+XCpair_casc_gate_n pair_casc_gate_n inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one 30 x 30 unit
+XMbypass_pair_casc_gate_n_n pair_casc_gate_n boost_hv pair_casc_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the release kick below 1 uA
+XMbypass_pair_casc_gate_n_p pair_casc_gate_n boost_hv_b pair_casc_n vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the release kick below 1 uA
 
 * common-mode reference
 * The midpoint is set near 0.92 V at tt rather than 0.8 V, because the sinks at inn
@@ -130,7 +147,8 @@ XMbypass_inject_p inject_gate boost_hv_b inject_bias vdd sky130_fd_pr__pfet_g5v0
 * wiring estimates
 Cwire_sink_gate sink_gate vss 100f
 Cwire_inject_gate inject_gate vss 60f
-Cwire_pair_casc_gate pair_casc_gate vss 60f
+Cwire_pair_casc_gate_p pair_casc_gate_p vss 60f
+Cwire_pair_casc_gate_n pair_casc_gate_n vss 60f
 Cwire_vcm vcm vss 50f
 
 * power-down clamps
@@ -138,7 +156,8 @@ XMoff_ref_n ibn_is en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 a
 XMoff_sink_bias sink_bias en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_sink_gate sink_gate en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_sink_casc sink_casc_gate en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
-XMoff_pair_casc pair_casc_gate en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
+XMoff_pair_casc_p pair_casc_gate_p en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
+XMoff_pair_casc_n pair_casc_gate_n en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_vcm_bias vcm_bias en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_vcm vcm en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_ref_p ibp_is en_hv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
