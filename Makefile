@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff test sim pending clean
+.PHONY: all signoff test sim wake-mismatch pending clean
 
 all: signoff
 
@@ -22,6 +22,10 @@ test:
 # one bench at one corner while designing
 sim:
 	signoff sim signoff/hoist.toml $(BENCH) --corner $(CORNER)
+
+# the wake bench with its ten mismatch samples at tt
+wake-mismatch:
+	signoff sim signoff/hoist.toml wake --corner tt
 
 pending:
 	@cat signoff/pending

@@ -22,8 +22,8 @@ covers it. Rows are those of ``signoff/hoist.toml`` and the limits it includes.
      - high
      - Both g0 values come from one undegenerated OTA whose currents are all
        scaled together, in weak inversion in both modes.
-     - Row ``release_step`` (30 samples at tt). The wake bench under mismatch
-       is not built yet and stands in the pending list.
+     - Rows ``release_step`` (30 samples at tt) and ``wake_mismatch`` (the
+       wake bench under 10 samples at tt, also ``make wake-mismatch``).
    * - R2
      - tt, worst of 30 samples: read-mode offset, body effect and R_L
        mismatch take CMRR to about 33 dB.
@@ -37,7 +37,7 @@ covers it. Rows are those of ``signoff/hoist.toml`` and the limits it includes.
      - high
      - Boost g0 of at least 600 uS with at least 40 uA of tail, and
        hold_cycles = 100.
-     - Row ``wake`` at every corner; row ``model_wake`` once the model is
+     - Row ``wake`` at every corner, and row ``model_wake`` once the model is
        built.
    * - R4
      - slow_hot and fast_hot: the 20 kohm load and low poly resistance put the
@@ -50,15 +50,15 @@ covers it. Rows are those of ``signoff/hoist.toml`` and the limits it includes.
        power-down.
      - high
      - Every flip-flop but the synchroniser is clock-gated while wake is low.
-     - Row ``current_pd`` once the power bench runs the clocked sequencer;
-       the sequencer is not built yet and stands in the pending list.
+     - Row ``current_pd`` once the power bench runs the clocked sequencer.
+       The sequencer is not built yet and stands in the pending list.
    * - R6
      - Any corner in power-down: an ideal 20 uA reference into an open pin
        charges it toward 200 V.
      - medium
      - bias_gen clamps iref to vss in power-down, and the bench feeds iref
        from its own supply.
-     - Row ``current_pd``; the bench fixture.
+     - Row ``current_pd`` and the bench fixture.
    * - R7
      - Corners without mismatch: the output sits near its read value in
        power-down, so a last-crossing measure returns the release time for a
@@ -92,4 +92,5 @@ covers it. Rows are those of ``signoff/hoist.toml`` and the limits it includes.
      - medium
      - The nominal error just after release is held to 3.5 mV at every
        corner, so 1.5 mV of the window is left to mismatch.
-     - Row ``release_error`` (wake bench, every corner).
+     - Row ``release_error`` (wake bench, every corner). It is missed at four
+       corners and stands in the pending list.

@@ -3,7 +3,7 @@ Design failures
 
 Each failure met while designing the channel, with its cause and the fix. Block
 figures come from block decks at the named corner with ideal stimuli around the
-block; channel figures name their signoff bench.
+block, and channel figures name their signoff bench.
 
 Front end
 ---------
@@ -35,6 +35,60 @@ Replica trimmed the wrong way
    With a cascoded replica, a larger replica resistor raises the mirrored
    current rather than lowering it. The trim was reversed on the next pass.
 
+Common mode turned into a differential current (channel, wake bench, tt)
+   One cascode gate served both XM3 and XM4, so XM1 and XM2 sat at 0.45 and
+   0.67 V of Vds with output conductances 0.4 mS apart, and the inp and inn
+   sides loaded their nodes unequally. A 90 mV move of the gate common mode
+   gave 26 uA of differential current, 46 mV at the output after the boost
+   release. Each side now has its own cascode bias leg returned to inp or inn,
+   the NMOS cascode gates carry more filter capacitance so that their
+   gate-drain capacitance no longer drags them above 44 kHz, and the conversion
+   fell to 3.9 uA at tt. Worst CMRR under mismatch went from 40.07 to about
+   48 dB, helped by larger R_L units.
+
+Separate cascode gates cost 0.6 dB
+   XM1 and XM2's output conductance no longer added to their source
+   conductance. R_L went from 237 to 260 ohm.
+
+Servo
+-----
+
+Kit bins on total width
+   One 1400 um instance gave 'could not find a valid modelname', and mirrors
+   between devices of different total width drifted (199:1 read as 190 to 215).
+   Wide devices are now unit fingers with m.
+
+Offsets four times too large under mismatch
+   Copies made with m share one draw with the sigma of a single finger. Such
+   devices set mult = m so that the draw has the sigma of the whole area.
+
+Folding sources near triode in read
+   A cascode bias scaled by the full 336 left the folding sources about 4 Ut
+   from triode in read, with an OTA gain near 3000 and a mode-dependent offset.
+   The cascode bias keeps a read-mode share of its own and drops only about
+   12 times.
+
+Common mode of g1 and g2 up 100 mV at the boost release (channel, wake bench, tt)
+   When every current drops 336 times, the folding-source gate and the cascode
+   stack settle at different read-mode rates, and the read-mode CMFB needs tens
+   of microseconds. The release is now a glide (an RC on one mirror gate,
+   bypassed in boost), the ncas stack runs four times the current, the
+   common-mode capacitors return to an inverted copy of the folding-source
+   gate that takes its charge back, and the tails are cascoded so that the
+   settled common mode differs by under 0.5 mV between modes. The move is now
+   25 to 44 mV. A spike in the first 10 ns, from the pcas tap switching in at
+   boost-level current, is still open.
+
+Charge left on C_diff by the CMFB pair
+   The CMFB sense devices carry unequal currents because g1 and g2 differ by
+   0.29 V, and their channel charge left 9 fC on C_diff at release. L = 0.5
+   sense devices cut it to about 2.5 fC, and the later L = 1 pair has its body
+   on its own source.
+
+Slow bias start
+   A large read-mode diode on ibn_ota took 0.86 us to charge. Small 2 x 1 um
+   units bring the bias up in under 300 ns.
+
 Second stage
 ------------
 
@@ -55,3 +109,20 @@ Tail current 9 to 15% high
 Saturation margin of 0.06 V at slow_cold
    At 1.2 mA a side and 14% high poly, the outputs sat near 1.45 V. The current
    is 1.0 mA a side, with R_L2 kept at 1.15 kohm, for 0.38 V of margin.
+
+Channel gain 27.6 dB at slow_hot (ac bench)
+   With 1/gm (about 106 ohm) larger than the 43 ohm degeneration, A2 followed
+   the poly corner and temperature, from 4.79 to 6.36. The pair now runs near
+   weak inversion (800/0.5) with 82 ohm of degeneration from the load's own
+   poly, and its tail comes from a Widlar stage whose current rises with
+   temperature and falls with the poly sheet. A2 now spans 1.0 dB and the
+   channel 28.9 to 33.2 dB.
+
+Pair in triode at fast_hot
+   The Widlar tail alone raised the load drop with the current at hot corners,
+   and x sits only 0.42 V below vdd. PMOS injection from the same mirror now
+   carries about 56% of each side's current, so the loads drop only about 0.7 V.
+
+Widlar from strong-inversion devices
+   2/2 um devices raised the current only 1.29 times from cold to hot, too
+   little to hold A2. Near weak inversion (W/L 400) gives 1.63 times.
