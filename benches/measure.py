@@ -43,12 +43,10 @@ def read_columns(path, names):
 
 def read_value(path):
     """Read the one value of an operating-point wrdata file (its last column)."""
-    columns = None
     try:
         with open(path) as handle:
             rows = [line.split() for line in handle if line.strip()]
-        columns = rows[-1]
-        value = float(columns[-1])
+        value = float(rows[-1][-1])
     except (OSError, IndexError, ValueError) as error:
         raise MeasureError(f"cannot read an operating-point value from {path}: {error}") from error
     if not math.isfinite(value):

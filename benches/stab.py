@@ -16,8 +16,6 @@ import re
 import subprocess
 import sys
 
-import numpy as np
-
 from measure import MeasureError, phase_margin, read_columns
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -90,7 +88,7 @@ def broken_top(top_text, servo_ports, stage_ports):
 
     nets_out = sorted(set(driven.values()) | set(stage_nets.values()))
     extra = nets_out + [f"loop_{pin}" for pin in SENSE_PINS]
-    lines = [" ".join(["." + "subckt", "hoist_channel_loop"] + header[2:] + extra)]
+    lines = [" ".join([".subckt", "hoist_channel_loop"] + header[2:] + extra)]
     lines += [" ".join(words) for words in body]
     lines.append(".ends")
     return "\n".join(lines) + "\n", driven, stage_nets, extra
