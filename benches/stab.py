@@ -26,10 +26,10 @@ STAGE_PINS = ("x", "y", "g1", "g2")
 
 
 def logical_lines(text):
-    """SPICE lines with continuations joined and comments dropped."""
+    """SPICE lines with continuations joined, and whole-line and $ comments dropped."""
     lines = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = raw.split("$")[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+") and lines:

@@ -1,7 +1,12 @@
 import os
 import re
+import sys
 
 import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+from stab import logical_lines  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ["bias_gen", "element_bias", "input_stage", "servo_ota", "second_stage", "level_shift"]
@@ -14,16 +19,8 @@ MOSFETS = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"}
 
 
 def cards(path):
-    lines = []
-    for raw in open(path):
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+    with open(path) as handle:
+        return logical_lines(handle.read())
 
 
 @pytest.mark.parametrize("block", BLOCKS)

@@ -49,3 +49,9 @@ def test_break_needs_exactly_one_servo():
         broken_top(load("channel_top_two_servos.spice"), ports("servo_ota"), ports("input_stage"))
     with pytest.raises(MeasureError):
         broken_top("* empty\n", ports("servo_ota"), ports("input_stage"))
+
+
+def test_break_ignores_inline_comments():
+    text = load("channel_top.spice").replace("boost_hv_b servo_ota", "boost_hv_b servo_ota $ sense x, y")
+    _, driven, _, _ = broken_top(text, ports("servo_ota"), ports("input_stage"))
+    assert driven["x"] == "x" and driven["y"] == "y"
