@@ -20,19 +20,10 @@ XRcasc_top vdd top_casc_source vss sky130_fd_pr__res_high_po_1p41 l=103 $ 1.2 V 
 XMcasc_top top_casc top_casc top_casc_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=5.5 l=0.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ current density of XMtop_casc
 
 * top cascode filter
-XRfilt_top_casc_gate top_casc top_casc_gate vss sky130_fd_pr__res_high_po_0p35 l=2000 $ 2 Mohm with 1.8 pF, 44 kHz
-XCtop_casc_gate1 top_casc_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one 30 x 30 unit
-XMbypass_top_casc_gate_n top_casc_gate boost_hv top_casc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the release kick below 1 uA
-XMbypass_top_casc_gate_p top_casc_gate boost_hv_b top_casc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the release kick below 1 uA
+xfilt_top_casc_gate vdd vss top_casc top_casc_gate vdd boost_hv boost_hv_b bias_filter length=2000 units=1 $ 2 Mohm with 1.8 pF, 44 kHz
 
 * top gate filter
-XRfilt_top top_bias top_gate vss sky130_fd_pr__res_high_po_0p35 l=3000 $ 3 Mohm with 7.2 pF, 7 kHz
-XCtop1 top_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 x 30 unit
-XCtop2 top_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 x 30 unit
-XCtop3 top_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 x 30 unit
-XCtop4 top_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 x 30 unit
-XMbypass_top_n top_gate boost_hv top_bias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the release kick below 1 uA
-XMbypass_top_p top_gate boost_hv_b top_bias vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the release kick below 1 uA
+xfilt_top vdd vss top_bias top_gate vdd boost_hv boost_hv_b bias_filter length=3000 units=4 $ 3 Mohm with 7.2 pF, 7 kHz
 
 * top source
 XRs_top1 vdd top_source vss sky130_fd_pr__res_high_po_5p73 l=6.4 $ four 436 ohm units in parallel, 0.6 V drop
@@ -58,26 +49,10 @@ XRcasc_bottom bottom_casc_source vss vss sky130_fd_pr__res_high_po_1p41 l=38 $ 0
 * bottom cascode filter
 * The bottom sink has the least degeneration of the four element-side sources, so its cascode
 * gate gets the most capacitance. The inp and inn sides then keep alike output admittances.
-XRfilt_bottom_casc_gate bottom_casc bottom_casc_gate vss sky130_fd_pr__res_high_po_0p35 l=2000 $ 2 Mohm with 14.6 pF, 5.5 kHz
-XCbottom_casc_gate1 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
-XCbottom_casc_gate2 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
-XCbottom_casc_gate3 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
-XCbottom_casc_gate4 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
-XCbottom_casc_gate5 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
-XCbottom_casc_gate6 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
-XCbottom_casc_gate7 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
-XCbottom_casc_gate8 bottom_casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eight units hold the gate against the XMbottom_casc Cgd
-XMbypass_bottom_casc_gate_n bottom_casc_gate boost_hv bottom_casc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the release kick below 1 uA
-XMbypass_bottom_casc_gate_p bottom_casc_gate boost_hv_b bottom_casc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the release kick below 1 uA
+xfilt_bottom_casc_gate vdd vss bottom_casc bottom_casc_gate vss boost_hv boost_hv_b bias_filter length=2000 units=8 $ 2 Mohm with 14.6 pF, 5.5 kHz
 
 * bottom gate filter
-XRfilt_bottom bottom_bias bottom_gate vss sky130_fd_pr__res_high_po_0p35 l=3000 $ 3 Mohm with 7.2 pF, 7 kHz
-XCbottom1 bottom_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 x 30 unit
-XCbottom2 bottom_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 x 30 unit
-XCbottom3 bottom_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 x 30 unit
-XCbottom4 bottom_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 x 30 unit
-XMbypass_bottom_n bottom_gate boost_hv bottom_bias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the release kick below 1 uA
-XMbypass_bottom_p bottom_gate boost_hv_b bottom_bias vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the release kick below 1 uA
+xfilt_bottom vdd vss bottom_bias bottom_gate vss boost_hv boost_hv_b bias_filter length=3000 units=4 $ 3 Mohm with 7.2 pF, 7 kHz
 
 * bottom sink
 XRs_bottom1 bottom_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.54 $ four 160 ohm units in parallel, 0.22 V drop

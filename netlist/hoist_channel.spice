@@ -10,7 +10,10 @@ xbias vdd vss iref en_hv en_hv_b ibn_eb ibp_eb ibn_is ibp_is ibn_ota ibn_ss bias
 
 * signal path
 xelement vdd vss inp inn ibn_eb ibp_eb en_hv en_hv_b boost_hv boost_hv_b element_bias
-xinput vdd vss inp inn g1 g2 x y vcm ibn_is ibp_is en_hv en_hv_b boost_hv boost_hv_b input_stage
+xinput_bias vdd vss inp inn vcm ibn_is ibp_is en_hv en_hv_b boost_hv boost_hv_b
++ sink_gate sink_casc_gate inject_gate inject_casc_gate pair_casc_gate_p pair_casc_gate_n input_bias
+xinput vdd vss inp inn g1 g2 x y
++ sink_gate sink_casc_gate inject_gate inject_casc_gate pair_casc_gate_p pair_casc_gate_n input_stage
 xservo vdd vss x y g1 g2 g1 g2 vcm ibn_ota en_hv en_hv_b boost_hv boost_hv_b servo_ota
 xsecond vdd vss x y outp outn ibn_ss en_hv en_hv_b second_stage
 
@@ -23,7 +26,7 @@ Cwire_x x vss 60f
 Cwire_y y vss 60f
 Cwire_g1 g1 vss 60f
 Cwire_g2 g2 vss 60f
-Cwire_vcm vcm vss 30f
+Cwire_vcm vcm vss 80f
 Cwire_outp outp vss 40f
 Cwire_outn outn vss 40f
 Cwire_en_hv en_hv vss 80f
@@ -36,5 +39,11 @@ Cwire_ibn_is ibn_is vss 20f
 Cwire_ibp_is ibp_is vss 20f
 Cwire_ibn_ota ibn_ota vss 20f
 Cwire_ibn_ss ibn_ss vss 20f
+Cwire_sink_gate sink_gate vss 100f
+Cwire_sink_casc_gate sink_casc_gate vss 60f
+Cwire_inject_gate inject_gate vss 60f
+Cwire_inject_casc_gate inject_casc_gate vss 60f
+Cwire_pair_casc_gate_p pair_casc_gate_p vss 60f
+Cwire_pair_casc_gate_n pair_casc_gate_n vss 60f
 
 .ends

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 from stab import logical_lines  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BLOCKS = ["bias_gen", "element_bias", "input_stage", "servo_ota", "second_stage", "level_shift"]
+BLOCKS = ["bias_gen", "bias_filter", "element_bias", "input_bias", "input_stage", "servo_ota", "second_stage", "level_shift"]
 KIT_DEVICES = {
     "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__cap_mim_m3_1",
     "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_0p69", "sky130_fd_pr__res_high_po_1p41",
@@ -34,6 +34,8 @@ def test_block_is_made_of_kit_devices(block):
             continue
         assert words[0][0].lower() == "x", f"{block}: not a kit device or a named wire estimate: {line}"
         model = [word for word in words[1:] if "=" not in word][-1]
+        if model in BLOCKS and model != block:
+            continue
         assert model in KIT_DEVICES, f"{block}: {model} is not one of the kit devices the project uses"
         if model in MOSFETS:
             given = {word.split("=")[0] for word in words if "=" in word}

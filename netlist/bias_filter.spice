@@ -1,0 +1,16 @@
+* Hoist bias filter: RC on a bias line, bypassed while boost is high
+
+.subckt bias_filter vdd vss line gate ret boost_hv boost_hv_b length=2000 units=1
+
+* length in um of 0p35 poly, about 1 Mohm for each 1000 um
+XRfilt line gate vss sky130_fd_pr__res_high_po_0p35 l={length}
+
+* 30 x 30 um units, 1.8 pF each, bottom plate on ret
+XCfilt gate ret sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={units}
+
+* bypass pair
+* small, so the release kick stays below 1 uA
+XMbypass_n gate boost_hv line vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbypass_p gate boost_hv_b line vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends bias_filter
