@@ -13,9 +13,18 @@ set num_threads=1
 
 * Every node stays saved, because a save list leaves .noise without data.
 * Single-frequency sweeps, because meas can't read a noise plot.
-noise v(outp,outn) vsig lin 1 10e6 10e6
-let vn_10meg_nv = inoise_spectrum * 1e9
+
+* contributors at 10 MHz
+* sqrnoise keeps every density squared (V^2/Hz), so a generator with negative
+* noise power stays negative in the file instead of turning into nan.
+set sqrnoise
+noise v(outp,outn) vsig lin 1 10e6 10e6 1
+let vn_10meg_nv = sqrt(inoise_spectrum) * 1e9
 echo "vn_10meg_nv = $&vn_10meg_nv"
+set wr_singlescale
+set wr_vecnames
+wrdata noise_10meg.dat all
+unset sqrnoise
 
 noise v(outp,outn) vsig lin 1 500e3 500e3
 let vn_500k_nv = inoise_spectrum * 1e9
