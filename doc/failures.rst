@@ -50,6 +50,26 @@ Separate cascode gates cost 0.6 dB
    XM1 and XM2's output conductance no longer added to their source
    conductance. R_L went from 237 to 260 ohm.
 
+CMRR margin of 0.26 dB at fast_hot (cmrr bench, 30 samples)
+   Worst CMRR was 40.26 dB (sample 14) against the 40 dB limit, and the nominal
+   channel already gave only 43.5 dB at fast_hot and 46.0 dB at slow_hot, so most
+   of the loss is systematic. The servo leaves g1 and g2 floating at 10 MHz (its
+   common-mode capacitors return to ncomp), so the gates follow 86% of a midpoint
+   drive and M1 and M2 take only about 5.7 mA per volt of it. Against that, the
+   element bias's bottom sink at inn has 0.5 mS of output conductance and its top
+   source at inp only 0.12 mS, and the input stage's sinks have 0.55 and 0.51 mS
+   because inn sits 0.22 V lower. The two sides then carry 2.7% different
+   common-mode currents. Bias-current mismatch (the vcm leg, the element bias
+   reference and its replica resistor) moves the sinks' Vds and with it this
+   term, and those devices make up most of the spread under mismatch. The second
+   stage's own conversion is below 0.1% of the output. The fix is open and
+   belongs to the element midpoint, the element bias and the servo. In a scratch
+   copy, a vcm replica resistor of l = 220 rather than 199 gave 47.0 to 55.4 dB
+   nominal over the corners, and 44.0 and 43.4 dB worst over the 30 samples at
+   fast_hot and slow_cold, because the same shift over-corrects at slow_cold.
+   Holding g1 and g2 with about 18 pF each to vss gave 51.4 dB nominal at
+   fast_hot but 46.3 dB at slow_cold.
+
 Servo
 -----
 
@@ -126,3 +146,26 @@ Pair in triode at fast_hot
 Widlar from strong-inversion devices
    2/2 um devices raised the current only 1.29 times from cold to hot, too
    little to hold A2. Near weak inversion (W/L 400) gives 1.63 times.
+
+Wider neutralisation made the release spike larger (ac and wake benches)
+   f_high is 78.9 and 77.8 MHz at slow_cold and fast_cold, set by the pole at x
+   and y. Neutralisation capacitors of 18 x 18 um in place of 14.7 x 14.7 um
+   leave a net negative Miller capacitance that offsets part of the other
+   capacitance at x and y, and raised f_high to 87.3 and 85.0 MHz with the gain
+   unchanged and no peaking below 3 GHz. The same wider band passed more of the
+   spike at the boost release, and release_error rose at every corner (5.14 to
+   5.29 mV at tt, 7.12 to 7.34 mV at fast_hot). The capacitors stay at
+   14.7 x 14.7 um until the spike is removed at its source. A shorter injection
+   PMOS (L 0.5) to cut output capacitance broke its mirror ratio to the L 1 unit
+   and halved A2.
+
+Benches
+-------
+
+Noise contributors read nan
+   Written with the noise analysis's pts_per_summary, the per-generator
+   densities of the noise bench came out as square roots, and ten of them (the
+   drain thermal noise of XMSW_READ and of four level-shifter devices, all fully
+   on) were nan because the kit gives them a negative noise power. The bench
+   now sets sqrnoise for the 10 MHz run, so every contribution stays in V^2/Hz
+   with its sign, and vn_10meg_nv takes the square root of the input noise.
