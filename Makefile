@@ -5,12 +5,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff test sim wake-mismatch pending clean
+.PHONY: all signoff layout test sim wake-mismatch pending clean
 
 all: signoff
 
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the drawn input stage core
+layout: build/layout/input_stage.gds
+
+build/layout/input_stage.gds: layout/input_stage.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_stage.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
 # every configuration, whole; signoff's last line is the verdict
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
