@@ -126,3 +126,24 @@ Pair in triode at fast_hot
 Widlar from strong-inversion devices
    2/2 um devices raised the current only 1.29 times from cold to hot, too
    little to hold A2. Near weak inversion (W/L 400) gives 1.63 times.
+
+Input stage layout
+------------------
+
+Metal3 spacing of 0.1 um at the sink resistors (signoff drc, Magic and KLayout)
+   Each resistor row ties its guard ring to vss at mid height, through a
+   2 um via stack at the vss column. The sink resistors are only 2.25 um long,
+   so that stack came within 0.1 um of the row's own vss strap over the
+   bottom ends. Where the strapped end is vss, the ring is now tied on that
+   strap.
+
+Foreign devices and diffusion rule errors on the second build (signoff lvs and drc)
+   Magic's ``load`` read the input_stage.mag written by the previous build
+   and drew the new layout over the old one, which gave hundreds of licon and
+   implant errors and extra devices. The script now deletes the .mag files in
+   build/layout before it loads the cell.
+
+Gates g1 and g2 open after the pair was split into two rows (signoff lvs)
+   Each row has its own gate trunks, so the second pair row's gates formed
+   separate nets with the port labels on both. The g1 and g2 trunks of the
+   two rows are now joined at their left ends on metal3.

@@ -212,10 +212,13 @@ proc res_row {device size common nets side y_bottom} {
     set cell [magic::gencell_makecell sky130::$device w $w l $l nx $count viagr 100]
     lassign [half_size $cell] half_width half_height
 
+    # The strap on the common ends carries both sides' current, so it runs on
+    # past the ring.
     set band_height 4.0
     set band_space 1.0
     set band_span [expr {2 * ($band_height + $band_space)}]
-    set y [expr {$y_bottom + $half_height + ($side eq "below" ? $band_span : 0)}]
+    set strap_extra 3.0
+    set y [expr {$y_bottom + $half_height + ($side eq "below" ? $band_span : $strap_extra)}]
     set b [place $cell $half_width $y]
     set x_right [expr {2 * $half_width}]
     set ring_x [expr {$half_width - 0.325}]
@@ -226,8 +229,9 @@ proc res_row {device size common nets side y_bottom} {
     set s [expr {$side eq "below" ? -1 : 1}]
     set pad_near [expr {$l / 2.0 - 0.025}]
     set pad_far [expr {$l / 2.0 + 2.02}]
-    set common_y0 [expr {$y - $s * $pad_far}]
+    set common_y0 [expr {$y - $s * ($pad_far + $strap_extra)}]
     set common_y1 [expr {$y - $s * $pad_near}]
+    set pad_y0 [expr {$y - $s * $pad_far}]
     set bands {}
     for {set k 0} {$k < 2} {incr k} {
         set edge [expr {$y + $s * ($ring_y + 0.5 + $band_space + $k * ($band_height + $band_space))}]
@@ -236,6 +240,8 @@ proc res_row {device size common nets side y_bottom} {
     set lo [expr {min($common_y0, $common_y1)}]
     set hi [expr {max($common_y0, $common_y1)}]
     band $common 0 $x_right $lo $hi
+    set lo [expr {min($pad_y0, $common_y1)}]
+    set hi [expr {max($pad_y0, $common_y1)}]
 
     set index 0
     foreach kind [split $order ""] {
@@ -272,7 +278,7 @@ proc res_row {device size common nets side y_bottom} {
     # ring to vss, at mid height or on the common band when that is vss
     set tie_y [expr {$common eq "vss" ? ($lo + $hi) / 2.0 : $y}]
     tie vss [expr {$half_width + $ring_x - 0.115}] $tie_y
-    set top [expr {$y + $half_height + ($side eq "above" ? $band_span : 0)}]
+    set top [expr {$y + $half_height + ($side eq "above" ? $band_span : $strap_extra)}]
     return [list $x_right $top]
 }
 
