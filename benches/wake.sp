@@ -1,4 +1,4 @@
-Hoist wake bench: wake-up from power-down, then a 10 MHz tone in read mode
+Hoist wake bench: wake-up from power-down, a long quiet window in read mode, then a 10 MHz tone
 .include ../netlist/hoist_channel.spice
 .include fixture.spice
 
@@ -11,12 +11,24 @@ xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel
 .param t_release = 2.24u
 .param edge = 200p
 
+* The quiet window runs 152 us past the release, five times the slowest read-mode
+* time constant, and the tone follows for 2 us.
+.param t_tone = 155u
+.param t_end = 157u
+
 Vwake wake_request 0 pwl(0 0 {t_request} 0 {t_request + edge} {vdd_dig})
 Ven en_drive 0 dc {vdd_dig} pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig})
 Vboost boost_drive 0 dc 0 pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig} {t_release} {vdd_dig} {t_release + edge} 0)
 
-* quiet until 5 us, then 0.5 mV at 10 MHz
-Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg 5u)
+Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
+
+* Step pacing. ngspice takes one tmax for the whole run, so tmax is the coarse
+* limit of the quiet window. These pulses put an edge every 2 ns over the release
+* and over the tone, and the steps after each edge stay near 1 ns there.
+.param pace = 2n
+Vpace_release pace_mid 0 pulse(0 1 {t_release - 40n} {pace} {pace} {pace} {4 * pace} 50)
+Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace} {pace} {pace} {4 * pace} 260)
+Rpace pace 0 1k
 
 .control
 set num_threads=1
@@ -29,7 +41,7 @@ let out_read = v(outp) - v(outn)
 wrdata wake_read.dat out_read
 
 save outp outn wake_request boost_drive elem_p elem_sig
-tran 1n 7u 0 1n
+tran 1n 157u 0 15n
 let out = v(outp) - v(outn)
 let wake = v(wake_request)
 let boost = v(boost_drive)

@@ -14,15 +14,17 @@ from measure import (MeasureError, phase_margin, read_columns, read_value, relea
 CASES = os.path.join(HERE, "cases")
 WINDOW = 5e-3
 
-# bench timing of the wake deck
+# bench timing of the wake deck, with a short quiet window and the bench's own
 T_REQUEST, T_ENABLE, T_RELEASE, T_TONE, T_END = 0.2e-6, 0.24e-6, 2.24e-6, 5e-6, 7e-6
+T_TONE_BENCH, T_END_BENCH = 155e-6, 157e-6
 
 
-def wake_record(error_after_release, error_before_release=lambda t: 0 * t, out_read=-2e-3):
-    time = np.arange(0, T_END, 1e-9)
+def wake_record(error_after_release, error_before_release=lambda t: 0 * t, out_read=-2e-3,
+                t_tone=T_TONE, t_end=T_END, step=1e-9):
+    time = np.arange(0, t_end, step)
     wake = np.where(time >= T_REQUEST, 1.8, 0.0)
     boost = np.where((time >= T_ENABLE) & (time < T_RELEASE), 1.8, 0.0)
-    sig = np.where(time >= T_TONE, 0.5e-3 * np.sin(2 * math.pi * 10e6 * (time - T_TONE)), 0.0)
+    sig = np.where(time >= t_tone, 0.5e-3 * np.sin(2 * math.pi * 10e6 * (time - t_tone)), 0.0)
     error = np.where(time < T_RELEASE, error_before_release(time), error_after_release(time - T_RELEASE))
     return time, out_read + error, wake, boost, sig, out_read
 
@@ -51,6 +53,36 @@ def test_wake_time_settled_before_release_counts_from_release():
 def test_wake_time_early_crossing_has_no_value():
     # inside the window before the release, 60 mV after it, decaying with the read loop's 9 us
     record = wake_record(lambda t: 60e-3 * np.exp(-t / 9e-6))
+    value, reason = wake_time(*record, WINDOW)
+    assert value is None
+    assert "quiet window" in reason
+
+
+def late_excursion(t):
+    # inside 5 mV by 5 us, through zero, then a -8 mV swing peaking 10 us after the release
+    return 4e-3 * np.exp(-t / 1e-6) - 8e-3 * np.exp(-((t - 10e-6) ** 2) / (2 * (2e-6) ** 2))
+
+
+def test_wake_time_late_excursion_gives_the_last_exit():
+    record = wake_record(late_excursion, t_tone=T_TONE_BENCH, t_end=T_END_BENCH, step=5e-9)
+    time, out, out_read = record[0], record[1], record[5]
+    at_5us = np.searchsorted(time, 5e-6)
+    assert abs(out[at_5us] - out_read) < WINDOW
+    value, reason = wake_time(*record, WINDOW)
+    last_exit = 10e-6 + 2e-6 * math.sqrt(2 * math.log(8 / 5))
+    assert value == pytest.approx(T_RELEASE - T_REQUEST + last_exit, rel=1e-3)
+    assert "settled" in reason
+
+
+def test_wake_time_late_excursion_is_missed_by_a_short_window():
+    # the same run cut at 5 us looks settled at the release, which is why the bench runs long
+    value, _ = wake_time(*wake_record(late_excursion), WINDOW)
+    assert value == pytest.approx(T_RELEASE - T_REQUEST, rel=1e-3)
+
+
+def test_wake_time_still_outside_at_the_end_of_a_long_window():
+    # 60 mV decaying with 100 us is still 13 mV off when the tone starts
+    record = wake_record(lambda t: -60e-3 * np.exp(-t / 100e-6), t_tone=T_TONE_BENCH, t_end=T_END_BENCH, step=5e-9)
     value, reason = wake_time(*record, WINDOW)
     assert value is None
     assert "quiet window" in reason
