@@ -13,8 +13,11 @@ XMREF_READ read_tap ibn_ota vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad
 XMSW_READ ibn_ota boost_hv_b read_tap vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a few mV at 10 uA
 XMMIR_TP tp_ref ibn_glide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5 $ 50 uA in boost, gate behind the glide filter
 XMMIR_PCAS pcas ibn_ota vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA in boost
-XMMIR_PCAS_READ pcas_tap ibn_ota vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=26 mult=26 $ read share of the cascode bias
-XMSW_PCAS pcas boost_hv_b pcas_tap vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum size
+* The read share is switched at its gate, not its drain. A drain switch let the tap draw 26 units
+* at the boost current for the few ns that ibn_ota takes to fall, and pcas dropped 90 mV.
+XMMIR_PCAS_READ pcas pcas_tap_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=26 mult=26 $ read share of the cascode bias
+XMSW_PCAS ibn_ota boost_hv_b pcas_tap_gate vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum size
+XMOFF_PCAS pcas_tap_gate boost_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the read share off in boost
 
 * release glide
 * The turnaround gate follows ibn_ota through an RC of about 0.25 us once boost falls, so the
@@ -78,18 +81,19 @@ XMCM_CAS1 cmfb_tail1 ncas cmfb_low1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf
 XMCM_CAS2 cmfb_tail2 ncas cmfb_low2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18 mult=18 $ match XMCM_CAS1
 
 * charge compensation
-* pfold rises about 0.27 V at the release, and the diode supplies that gate charge, so the
-* folding sources briefly run high. ncomp is an inverted copy of pfold, and the common-mode
-* capacitors hang on it to draw the same charge back out of g1 and g2.
-XMCOMP_P ncomp pfold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=20 mult=20 $ four units, dense because only its timing matters
-XMCOMP_N ncomp ncomp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=40 mult=40 $ half density so ncomp swings like nbias
-XMPD_NCOMP ncomp en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum size
+* pfold rises about 0.27 V at the release, and nbias falls about as far on the glide. The
+* common-mode capacitors return to nbias, so the pfold charge drawn into g1 and g2 comes back
+* out on the same time scale. A return on a separate diode settled over tens of microseconds in
+* read and dragged the common mode of g1 and g2 with it.
 
+* The CMFB reference pair's sources rise about 0.37 V at the release, and its gate charge would
+* lift vcm behind the 1 Mohm filter. XCVCM takes the same charge back from nbias.
+XCVCM vcm nbias sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ about 0.85 pF, vcm within 7 mV at fast_hot
 * loop capacitors
 XCDIFF1 g1 g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 $ 55 units of 1.82 pF make C_diff = 100 pF
 XCDIFF2 g2 g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=27 $ bottom plates split between g1 and g2
-XCCM1 g1 ncomp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ cm loop bandwidth, and on ncomp most of the pfold charge comes back out
-XCCM2 g2 ncomp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ match XCCM1
+XCCM1 g1 nbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ cm loop bandwidth, and on nbias the pfold charge comes back out
+XCCM2 g2 nbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ match XCCM1
 
 * power-down clamps
 XMPD_G1 g1 en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage in read
