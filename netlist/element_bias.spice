@@ -35,7 +35,7 @@ XMtop_casc inp top_casc_gate top_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.
 
 * bottom sink bias legs
 XMleg_bottom bottom_bias ibp_eb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=2 nf=22 ad=31.9 as=34.8 pd=226.4 ps=247 $ 22 x reference, 220 uA into the bottom replica
-XMleg_bottom_casc bottom_casc ibp_eb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 5 x reference, 50 uA slews the cascode line fast
+XMleg_bottom_casc bottom_casc ibp_eb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ 20 x reference, 200 uA slews the 58 pF cascode line in about 0.3 us
 
 * bottom replica, 1/25
 XMrep_bottom_casc bottom_bias bottom_casc_gate bottom_rep_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 1/25 of XMbottom_casc
@@ -43,16 +43,19 @@ XMrep_bottom bottom_rep_mid bottom_bias bottom_rep_source vss sky130_fd_pr__nfet
 XRrep_bottom bottom_rep_source vss vss sky130_fd_pr__res_high_po_1p41 l=3.01 $ 25 x Rs of the bottom sink
 
 * bottom cascode bias
-XMcasc_bottom bottom_casc bottom_casc bottom_casc_source vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ current density of XMbottom_casc
-XRcasc_bottom bottom_casc_source vss vss sky130_fd_pr__res_high_po_1p41 l=38 $ 0.45 V at 50 uA, 0.23 V across XMbottom
+XMcasc_bottom bottom_casc bottom_casc bottom_casc_source vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=38.58 ps=77.16 $ current density of XMbottom_casc
+XRcasc_bottom bottom_casc_source vss vss sky130_fd_pr__res_high_po_1p41 l=9.5 $ 0.45 V at 200 uA, 0.23 V across XMbottom
 
 * bottom cascode filter
 * The bottom sink has the least degeneration of the four element-side sources, so its cascode
 * gate gets the most capacitance. The inp and inn sides then keep alike output admittances.
-xfilt_bottom_casc_gate vdd vss bottom_casc bottom_casc_gate vss boost_hv boost_hv_b bias_filter length=2000 units=8 $ 2 Mohm with 14.6 pF, 5.5 kHz
+* The filter capacitors of both bottom gate lines must stay large against the sink's gate-drain
+* capacitance. Above the filter corners inn drags the gates along otherwise, the sink's output
+* conductance rises fivefold, and a common-mode move of inp and inn reaches x - y at -26 dB.
+xfilt_bottom_casc_gate vdd vss bottom_casc bottom_casc_gate vss boost_hv boost_hv_b bias_filter length=500 units=32 $ 0.5 Mohm with 58 pF, 5.5 kHz
 
 * bottom gate filter
-xfilt_bottom vdd vss bottom_bias bottom_gate vss boost_hv boost_hv_b bias_filter length=3000 units=4 $ 3 Mohm with 7.2 pF, 7 kHz
+xfilt_bottom vdd vss bottom_bias bottom_gate vss boost_hv boost_hv_b bias_filter length=750 units=16 $ 0.75 Mohm with 29 pF, 7 kHz
 
 * bottom sink
 XRs_bottom1 bottom_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.54 $ four 160 ohm units in parallel, 0.22 V drop

@@ -9,7 +9,7 @@ XMref_p ibp_is ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 
 
 * bias legs
 XMleg_sink sink_bias ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ 16 x reference, 160 uA into the sink replica
-XMleg_sink_casc sink_casc ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 5 x reference, 50 uA
+XMleg_sink_casc sink_casc ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ 20 x reference, 200 uA slews the 29 pF cascode line
 XMleg_vcm vcm_bias ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2 x reference, 20 uA, one XM1 finger
 XMleg_inject inject_bias ibn_is vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 x reference, 80 uA into the injection replica
 XMleg_inject_casc inject_casc ibn_is vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 5 x reference, 50 uA
@@ -20,13 +20,13 @@ XMrep_sink sink_rep_mid sink_bias sink_rep_source vss sky130_fd_pr__nfet_g5v0d10
 XRrep_sink sink_rep_source vss vss sky130_fd_pr__res_high_po_1p41 l=4.06 $ 25 x Rs of the sink
 
 * sink cascode bias
-XMcasc_sink sink_casc sink_casc sink_casc_source vss sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ current density of the sink cascode
-XRcasc_sink sink_casc_source vss vss sky130_fd_pr__res_high_po_1p41 l=38 $ 0.45 V at 50 uA, 0.25 V across the sink
+XMcasc_sink sink_casc sink_casc sink_casc_source vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=2 ad=7.25 as=14.5 pd=52.58 ps=105.2 $ current density of the sink cascode
+XRcasc_sink sink_casc_source vss vss sky130_fd_pr__res_high_po_1p41 l=9.5 $ 0.45 V at 200 uA, 0.25 V across the sink
 
 * sink cascode filter
 * The gate capacitance is large against the Cgd of both sink cascodes. Otherwise inp and inn
 * move the gate above the filter corner, and the sinks lose their output resistance there.
-xfilt_sink_casc_gate vdd vss sink_casc sink_casc_gate vss boost_hv boost_hv_b bias_filter length=2000 units=4 $ 2 Mohm with 7.3 pF, 11 kHz
+xfilt_sink_casc_gate vdd vss sink_casc sink_casc_gate vss boost_hv boost_hv_b bias_filter length=500 units=16 $ 0.5 Mohm with 29 pF, 11 kHz
 
 * injection replica, 1/25
 XRrep_inject vdd inject_rep_source vss sky130_fd_pr__res_high_po_1p41 l=26.2 $ 25 x Rs of the injection source
@@ -34,7 +34,7 @@ XMrep_inject inject_rep_mid inject_bias inject_rep_source vdd sky130_fd_pr__pfet
 XMrep_inject_casc inject_bias inject_casc_gate inject_rep_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1/25 of the injection cascode
 
 * injection cascode bias
-XRcasc_inject vdd inject_casc_source vss sky130_fd_pr__res_high_po_1p41 l=86 $ 1.0 V at 50 uA, 0.5 V across the source
+XRcasc_inject vdd inject_casc_source vss sky130_fd_pr__res_high_po_1p41 l=80 $ 0.93 V at 50 uA, keeps the injection cascodes out of triode at slow_cold with the higher midpoint
 XMcasc_inject inject_casc inject_casc inject_casc_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ current density of the injection cascode
 
 * injection cascode filter
@@ -57,14 +57,16 @@ xfilt_pair_casc_gate_p vdd vss pair_casc_p pair_casc_gate_p inp boost_hv boost_h
 xfilt_pair_casc_gate_n vdd vss pair_casc_n pair_casc_gate_n inn boost_hv boost_hv_b bias_filter length=2000 units=1 $ 2 Mohm with 1.8 pF, 44 kHz
 
 * common-mode reference
-* The midpoint is set near 0.92 V at tt rather than 0.8 V, because the sinks at inn
-* need about 0.3 V across their cascodes to get any output resistance from these devices.
+* The midpoint is set near 1.0 V at tt rather than 0.8 V, because the sinks at inn need about
+* 0.3 V across their cascodes to get any output resistance from these devices. At the hot
+* corners inn falls to about 0.75 V, and the inn side's lower output resistance then sets
+* how much of a common-mode move reaches x - y.
 XMrep_pair vcm_bias vcm_bias vcm_source vcm_source sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one finger of XM1 at its own density
-XRvcm vcm_source vss vss sky130_fd_pr__res_high_po_1p41 l=199 $ 0.92 V at 20 uA, element midpoint
+XRvcm vcm_source vss vss sky130_fd_pr__res_high_po_1p41 l=216 $ 1.0 V at 20 uA, element midpoint
 xfilt_vcm vdd vss vcm_bias vcm vss boost_hv boost_hv_b bias_filter length=1000 units=2 $ 1 Mohm with 3.6 pF, 44 kHz
 
 * sink gate filter
-xfilt_sink vdd vss sink_bias sink_gate vss boost_hv boost_hv_b bias_filter length=3000 units=4 $ 3 Mohm with 7.2 pF, 7 kHz
+xfilt_sink vdd vss sink_bias sink_gate vss boost_hv boost_hv_b bias_filter length=750 units=16 $ 0.75 Mohm with 29 pF, 7 kHz, large against the gate capacitance of both sinks
 
 * injection gate filter
 xfilt_inject vdd vss inject_bias inject_gate vdd boost_hv boost_hv_b bias_filter length=3000 units=4 $ 3 Mohm with 7.2 pF, 7 kHz
