@@ -89,6 +89,31 @@ Slow bias start
    A large read-mode diode on ibn_ota took 0.86 us to charge. Small 2 x 1 um
    units bring the bias up in under 300 ns.
 
+Glitch of 7.1 mV at the boost edge (channel, wake bench, fast_hot, schematic)
+   The pcas read share was switched at its drain. For the 3 ns that ibn_ota
+   took to fall from its boost level, the tap drew 26 units at the boost
+   current, pcas fell 90 mV, and the folding nodes emptied their charge into
+   g1 and g2. Their common mode jumped 30 mV within 5 ns, and the front end
+   passed that to the output. The tap is now switched at its gate and held
+   off in boost, so its current starts from zero. The common-mode jump fell
+   to 7 mV and the output glitch to 2 mV.
+
+vcm lifted 62 mV after the release (channel, wake bench, fast_hot, schematic)
+   The CMFB reference pair's sources rise about 0.37 V when its current drops
+   336 times, and the pair's gate charge lifted vcm behind its 1 Mohm filter.
+   inp and inn followed by 41 mV, then undershot by 10 mV while the read-mode
+   CMFB caught up, and the output last left the 5 mV window at 14.8 us. A
+   0.85 pF capacitor from vcm to nbias, which falls by about as much on the
+   glide, takes the charge back. vcm now moves at most 7 mV.
+
+Common mode of g1 and g2 dragged down for 20 us (channel, wake bench, fast_hot, schematic)
+   With vcm held, the common mode of g1 and g2 fell 27 mV over 8 us and the
+   output reached -8.3 mV. The common-mode capacitors returned to ncomp, a
+   diode whose read-mode current is so small that it settled over tens of
+   microseconds. They now return to nbias, which swings as far but follows
+   the glide, and the ncomp branch is gone. The common mode of inp and inn
+   now stays within 10 mV, and within 2 mV after 2.6 us.
+
 Second stage
 ------------
 
@@ -126,3 +151,22 @@ Pair in triode at fast_hot
 Widlar from strong-inversion devices
    2/2 um devices raised the current only 1.29 times from cold to hot, too
    little to hold A2. Near weak inversion (W/L 400) gives 1.63 times.
+
+Wake bench
+----------
+
+Wake hidden by a 5 us quiet window (channel, wake bench, slow_hot and fast_hot, schematic)
+   The bench stopped 2.8 us after the release and reported 2.05 us. A copy
+   with a 60 us window showed the output swinging to -8.5 mV (slow_hot) and
+   -7.6 mV (fast_hot) and last leaving the 5 mV window at 12.7 and 14.8 us.
+   At 5 us the error was crossing zero, so the short window saw nothing. The
+   quiet window now runs 152 us past the release, five times the slowest
+   read-mode time constant, with a 15 ns step limit, and the figure is the
+   last exit over all of it.
+
+Pacing pulse that set no breakpoints (ngspice)
+   A pulse with zero width, whose rise and fall filled its period, gave one
+   breakpoint and then none, so the tone ran at the 15 ns step limit. The
+   pacing pulses have equal rise, width and fall, 2 ns each, which keeps the
+   steps near 1 ns over the release and the tone. The tone gain at tt is
+   within 0.001 dB of a run with a 1 ns step limit throughout.

@@ -11,7 +11,7 @@ XCfilt gate ret sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={units}
 * bypass pair
 * 1 um of NMOS for every four units of capacitance, at least 1 um. Every line then settles in
 * boost within about 80 ns, and the release kick stays at about 0.15 mV on the largest lines.
-XMbypass_n gate boost_hv line vss sky130_fd_pr__nfet_g5v0d10v5 w={max(1, units / 4)} l=0.5 nf=1 ad={0.29 * max(1, units / 4)} as={0.29 * max(1, units / 4)} pd={2 * max(1, units / 4) + 0.58} ps={2 * max(1, units / 4) + 0.58}
-XMbypass_p gate boost_hv_b line vdd sky130_fd_pr__pfet_g5v0d10v5 w={2 * max(1, units / 4)} l=0.5 nf=1 ad={0.58 * max(1, units / 4)} as={0.58 * max(1, units / 4)} pd={4 * max(1, units / 4) + 0.58} ps={4 * max(1, units / 4) + 0.58}
+XMbypass_n gate boost_hv line vss sky130_fd_pr__nfet_g5v0d10v5 w={max(1,units/4)} l=0.5 nf=1 ad={0.29*max(1,units/4)} as={0.29*max(1,units/4)} pd={2*max(1,units/4)+0.58} ps={2*max(1,units/4)+0.58}
+XMbypass_p gate boost_hv_b line vdd sky130_fd_pr__pfet_g5v0d10v5 w={2*max(1,units/4)} l=0.5 nf=1 ad={0.58*max(1,units/4)} as={0.58*max(1,units/4)} pd={4*max(1,units/4)+0.58} ps={4*max(1,units/4)+0.58}
 
 .ends bias_filter
