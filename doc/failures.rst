@@ -50,6 +50,35 @@ Separate cascode gates cost 0.6 dB
    XM1 and XM2's output conductance no longer added to their source
    conductance. R_L went from 237 to 260 ohm.
 
+Common mode reached x - y at -26 dB (front end, fast_hot, schematic)
+   With the servo replaced by sources at its operating point, a common-mode
+   move of g1 and g2 (which inp and inn follow) reached x - y at -32.6 dB
+   below 1 kHz and at -26 to -27 dB from 20 kHz to 10 MHz, where the wake
+   excursions live. Two causes add. The bottom sink's output resistance is
+   only about 4.8 kohm with inn at 0.72 V, against about 28 kohm for the top
+   source, and the sinks at inn lose more than those at inp. Above the
+   filter corners, the gate lines of the sinks were held only by filter
+   capacitors not much larger than the gate and gate-drain capacitance of
+   the wide devices, so inp and inn dragged the gates along and every sink's
+   output conductance rose about fivefold. The four NMOS gate lines now carry
+   four times the capacitance with a quarter of the resistance (same
+   corners), the two cascode bias legs run 200 uA to slew them, and the
+   element midpoint is 0.08 V higher, with the injection cascode gate 0.07 V
+   higher to keep the injection cascodes out of triode at slow_cold. The
+   worst conversion over the five corners is now -34.9 dB (fast_hot), and
+   CMRR at 10 MHz (cmrr bench) went from 51.1 to 62.1 dB at tt, 43.8 to
+   59.3 dB at fast_hot and 46.6 to 57.8 dB at slow_hot.
+
+Bias lines still settling 20 us after the release (channel, wake bench, tt, schematic)
+   With the larger filter capacitors, the 1 um bypass switches needed about
+   0.46 us to settle the bottom cascode line in boost. The bottom gate was
+   still 33 mV off at the release, settled with the read-mode filter corner,
+   and the output reached -41 mV at 20 us. The bypass width now grows with
+   the capacitance, 1 um of NMOS for every four units. Switches of 1 um a
+   unit kicked every line as far as the smallest one and gave a 6.7 mV glitch
+   at fast_hot. Half-width dummy switches on the gate made it 8.4 mV, because
+   boost_hv and boost_hv_b do not switch at the same instant.
+
 Servo
 -----
 
@@ -97,6 +126,16 @@ Glitch of 7.1 mV at the boost edge (channel, wake bench, fast_hot, schematic)
    passed that to the output. The tap is now switched at its gate and held
    off in boost, so its current starts from zero. The common-mode jump fell
    to 7 mV and the output glitch to 2 mV.
+
+Release bump of 11 mV under mismatch (channel, wake bench, slow_cold sample 7, schematic)
+   About 200 ns after the release the output swung 11 mV and took 0.4 us
+   more to return (wake 2.66 us), while the nominal run showed 3 mV. The
+   pcas boost share followed ibn_ota, so pcas rose 0.23 V to its read value
+   within nanoseconds while the folding sources still carried their boost
+   current on the glide. They were pushed into triode, and their mismatch
+   moved g1 - g2 by 0.24 mV. The boost share now takes its gate from the glide
+   node, so pcas falls with the folding current. The same sample peaks at
+   1.4 mV, and the nominal release error is 1.1 to 1.7 mV at the five corners.
 
 vcm lifted 62 mV after the release (channel, wake bench, fast_hot, schematic)
    The CMFB reference pair's sources rise about 0.37 V when its current drops

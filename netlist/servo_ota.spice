@@ -12,7 +12,10 @@ XMREF ibn_ota ibn_ota vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 
 XMREF_READ read_tap ibn_ota vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=335 mult=335 $ 335 units join in read
 XMSW_READ ibn_ota boost_hv_b read_tap vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a few mV at 10 uA
 XMMIR_TP tp_ref ibn_glide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5 $ 50 uA in boost, gate behind the glide filter
-XMMIR_PCAS pcas ibn_ota vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA in boost
+* The boost share follows the glide with the folding sources. Stepped to its read value at once,
+* it lifted pcas 0.23 V while the folding sources still ran their boost current, pushed them
+* into triode, and their mismatch moved g1 - g2 by a quarter of a millivolt.
+XMMIR_PCAS pcas ibn_glide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA in boost
 * The read share is switched at its gate, not its drain. A drain switch let the tap draw 26 units
 * at the boost current for the few ns that ibn_ota takes to fall, and pcas dropped 90 mV.
 XMMIR_PCAS_READ pcas pcas_tap_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=26 mult=26 $ read share of the cascode bias
