@@ -23,10 +23,12 @@ Vboost boost_drive 0 dc 0 pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig} {t_re
 Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 
 * Step pacing. ngspice takes one tmax for the whole run, so tmax is the coarse
-* limit of the quiet window. These pulses put an edge every 2 ns over the release
-* and over the tone, and the steps after each edge stay near 1 ns there.
+* limit of the quiet window. These pulses put an edge every 2 ns from the enable
+* to 0.5 us past the release, and over the tone, where the steps stay near 1 ns.
+* At the coarse limit the boost-mode settling shows a step-to-step ringing of the
+* trapezoidal rule, about 1.5 mV at the output.
 .param pace = 2n
-Vpace_release pace_mid 0 pulse(0 1 {t_release - 40n} {pace} {pace} {pace} {4 * pace} 50)
+Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} 320)
 Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace} {pace} {pace} {4 * pace} 260)
 Rpace pace 0 1k
 
