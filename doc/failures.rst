@@ -63,11 +63,19 @@ Common mode reached x - y at -26 dB (front end, fast_hot, schematic)
    output conductance rose about fivefold. The four NMOS gate lines now carry
    four times the capacitance with a quarter of the resistance (same
    corners), the two cascode bias legs run 200 uA to slew them, and the
-   element midpoint is 0.08 V higher, with the injection cascode gate 0.07 V
+   element midpoint is 0.04 V higher, with the injection cascode gate 0.04 V
    higher to keep the injection cascodes out of triode at slow_cold. The
-   worst conversion over the five corners is now -34.9 dB (fast_hot), and
-   CMRR at 10 MHz (cmrr bench) went from 51.1 to 62.1 dB at tt, 43.8 to
-   59.3 dB at fast_hot and 46.6 to 57.8 dB at slow_hot.
+   worst conversion over the five corners is now -33.4 dB (fast_hot), and
+   CMRR at 10 MHz (cmrr bench) went from 51.1 to 64.0 dB at tt, 43.8 to
+   55.6 dB at fast_hot and 46.6 to 60.1 dB at slow_hot.
+
+Midpoint raised too far for slow_cold (front end, cmrr bench, 30 samples, schematic)
+   A midpoint 0.08 V higher gave -34.9 dB of conversion at fast_hot, but at
+   slow_cold the injection sources and their cascodes were left within 80 mV
+   of triode. The conversion there rose from -41 to -35 dB at 10 MHz, and the
+   worst CMRR under mismatch at slow_cold fell to 42.6 dB. Half the raise
+   keeps every corner's worst sample between 44.3 dB (slow_cold) and 56.8 dB
+   (tt).
 
 Bias lines still settling 20 us after the release (channel, wake bench, tt, schematic)
    With the larger filter capacitors, the 1 um bypass switches needed about

@@ -34,7 +34,7 @@ XMrep_inject inject_rep_mid inject_bias inject_rep_source vdd sky130_fd_pr__pfet
 XMrep_inject_casc inject_bias inject_casc_gate inject_rep_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1/25 of the injection cascode
 
 * injection cascode bias
-XRcasc_inject vdd inject_casc_source vss sky130_fd_pr__res_high_po_1p41 l=80 $ 0.93 V at 50 uA, keeps the injection cascodes out of triode at slow_cold with the higher midpoint
+XRcasc_inject vdd inject_casc_source vss sky130_fd_pr__res_high_po_1p41 l=83 $ 0.96 V at 50 uA, keeps the injection cascodes out of triode at slow_cold with the higher midpoint
 XMcasc_inject inject_casc inject_casc inject_casc_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ current density of the injection cascode
 
 * injection cascode filter
@@ -57,12 +57,12 @@ xfilt_pair_casc_gate_p vdd vss pair_casc_p pair_casc_gate_p inp boost_hv boost_h
 xfilt_pair_casc_gate_n vdd vss pair_casc_n pair_casc_gate_n inn boost_hv boost_hv_b bias_filter length=2000 units=1 $ 2 Mohm with 1.8 pF, 44 kHz
 
 * common-mode reference
-* The midpoint is set near 1.0 V at tt rather than 0.8 V, because the sinks at inn need about
+* The midpoint is set near 0.96 V at tt rather than 0.8 V, because the sinks at inn need about
 * 0.3 V across their cascodes to get any output resistance from these devices. At the hot
 * corners inn falls to about 0.75 V, and the inn side's lower output resistance then sets
 * how much of a common-mode move reaches x - y.
 XMrep_pair vcm_bias vcm_bias vcm_source vcm_source sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one finger of XM1 at its own density
-XRvcm vcm_source vss vss sky130_fd_pr__res_high_po_1p41 l=216 $ 1.0 V at 20 uA, element midpoint
+XRvcm vcm_source vss vss sky130_fd_pr__res_high_po_1p41 l=208 $ 0.96 V at 20 uA, element midpoint
 xfilt_vcm vdd vss vcm_bias vcm vss boost_hv boost_hv_b bias_filter length=1000 units=2 $ 1 Mohm with 3.6 pF, 44 kHz
 
 * sink gate filter
