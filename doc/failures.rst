@@ -143,7 +143,7 @@ Release bump of 11 mV under mismatch (channel, wake bench, slow_cold sample 7, s
    current on the glide. They were pushed into triode, and their mismatch
    moved g1 - g2 by 0.24 mV. The boost share now takes its gate from the glide
    node, so pcas falls with the folding current. The same sample peaks at
-   1.4 mV, and the nominal release error is 1.1 to 1.7 mV at the five corners.
+   1.4 mV, and the nominal release error is 1.2 to 1.8 mV at the five corners.
 
 vcm lifted 62 mV after the release (channel, wake bench, fast_hot, schematic)
    The CMFB reference pair's sources rise about 0.37 V when its current drops
@@ -152,6 +152,16 @@ vcm lifted 62 mV after the release (channel, wake bench, fast_hot, schematic)
    CMFB caught up, and the output last left the 5 mV window at 14.8 us. A
    0.85 pF capacitor from vcm to nbias, which falls by about as much on the
    glide, takes the charge back. vcm now moves at most 7 mV.
+
+vcm not settled at the release (channel, wake bench, slow_cold, schematic)
+   vcm was still 18 mV low when boost fell, because in boost it settled
+   through the 48 kohm of the midpoint replica, against the filter capacitor
+   and the vcm compensation capacitor. The CMFB then carried inp and inn down
+   37 mV over the next microsecond, where the read loop took 30 us to bring
+   them back. The replica now runs 40 uA into two XM1 fingers and half the
+   resistor, and vcm is within 0.4 mV at the release. inp and inn still move
+   about 21 mV at slow_cold and 9 mV at fast_hot after the release, from the
+   pfold charge that nbias does not quite return at every corner.
 
 Common mode of g1 and g2 dragged down for 20 us (channel, wake bench, fast_hot, schematic)
    With vcm held, the common mode of g1 and g2 fell 27 mV over 8 us and the

@@ -10,7 +10,7 @@ XMref_p ibp_is ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 
 * bias legs
 XMleg_sink sink_bias ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ 16 x reference, 160 uA into the sink replica
 XMleg_sink_casc sink_casc ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ 20 x reference, 200 uA slews the 29 pF cascode line
-XMleg_vcm vcm_bias ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2 x reference, 20 uA, one XM1 finger
+XMleg_vcm vcm_bias ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 4 x reference, 40 uA, two XM1 fingers
 XMleg_inject inject_bias ibn_is vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 x reference, 80 uA into the injection replica
 XMleg_inject_casc inject_casc ibn_is vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 5 x reference, 50 uA
 
@@ -61,8 +61,8 @@ xfilt_pair_casc_gate_n vdd vss pair_casc_n pair_casc_gate_n inn boost_hv boost_h
 * 0.3 V across their cascodes to get any output resistance from these devices. At the hot
 * corners inn falls to about 0.75 V, and the inn side's lower output resistance then sets
 * how much of a common-mode move reaches x - y.
-XMrep_pair vcm_bias vcm_bias vcm_source vcm_source sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one finger of XM1 at its own density
-XRvcm vcm_source vss vss sky130_fd_pr__res_high_po_1p41 l=208 $ 0.96 V at 20 uA, element midpoint
+XMrep_pair vcm_bias vcm_bias vcm_source vcm_source sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ two fingers of XM1 at its own density
+XRvcm vcm_source vss vss sky130_fd_pr__res_high_po_1p41 l=104 $ 0.96 V at 40 uA, element midpoint
 xfilt_vcm vdd vss vcm_bias vcm vss boost_hv boost_hv_b bias_filter length=1000 units=2 $ 1 Mohm with 3.6 pF, 44 kHz
 
 * sink gate filter
