@@ -159,17 +159,19 @@ vcm not settled at the release (channel, wake bench, slow_cold, schematic)
    and the vcm compensation capacitor. The CMFB then carried inp and inn down
    37 mV over the next microsecond, where the read loop took 30 us to bring
    them back. The replica now runs 40 uA into two XM1 fingers and half the
-   resistor, and vcm is within 0.4 mV at the release. inp and inn still move
-   about 21 mV at slow_cold and 9 mV at fast_hot after the release, from the
-   pfold charge that nbias does not quite return at every corner.
+   resistor, and vcm is within 0.4 mV at the release. inp and inn still fell
+   21 mV at slow_cold and slow_hot after the release, because nbias returned
+   more than the pfold charge at the slow corners. With five of the six
+   common-mode units on nbias and one on vss, they move at most 16 mV
+   (slow_hot and slow_cold) and 4 mV at fast_hot.
 
 Common mode of g1 and g2 dragged down for 20 us (channel, wake bench, fast_hot, schematic)
    With vcm held, the common mode of g1 and g2 fell 27 mV over 8 us and the
    output reached -8.3 mV. The common-mode capacitors returned to ncomp, a
    diode whose read-mode current is so small that it settled over tens of
    microseconds. They now return to nbias, which swings as far but follows
-   the glide, and the ncomp branch is gone. The common mode of inp and inn
-   now stays within 10 mV, and within 2 mV after 2.6 us.
+   the glide, and the ncomp branch is gone. At fast_hot the common mode of
+   inp and inn then stayed within 10 mV.
 
 Second stage
 ------------

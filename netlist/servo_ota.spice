@@ -84,8 +84,8 @@ XMCM_CAS1 cmfb_tail1 ncas cmfb_low1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf
 XMCM_CAS2 cmfb_tail2 ncas cmfb_low2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18 mult=18 $ match XMCM_CAS1
 
 * charge compensation
-* pfold rises about 0.27 V at the release, and nbias falls about as far on the glide. The
-* common-mode capacitors return to nbias, so the pfold charge drawn into g1 and g2 comes back
+* pfold rises about 0.27 V at the release, and nbias falls about as far on the glide. Five of
+* the six common-mode units return to nbias, so the pfold charge drawn into g1 and g2 comes back
 * out on the same time scale. A return on a separate diode settled over tens of microseconds in
 * read and dragged the common mode of g1 and g2 with it.
 
@@ -95,8 +95,10 @@ XCVCM vcm nbias sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ about 0.85 pF, vcm wi
 * loop capacitors
 XCDIFF1 g1 g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 $ 55 units of 1.82 pF make C_diff = 100 pF
 XCDIFF2 g2 g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=27 $ bottom plates split between g1 and g2
-XCCM1 g1 nbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ cm loop bandwidth, and on nbias the pfold charge comes back out
-XCCM2 g2 nbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ match XCCM1
+XCCM1 g1 nbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 $ cm loop bandwidth, and on nbias the pfold charge comes back out
+XCCM2 g2 nbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 $ match XCCM1
+XCCM1_VSS g1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1 $ with all six units on nbias, g1 and g2 fell 21 mV at slow_cold
+XCCM2_VSS g2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1 $ match XCCM1_VSS
 
 * power-down clamps
 XMPD_G1 g1 en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage in read
