@@ -70,6 +70,43 @@ CMRR margin of 0.26 dB at fast_hot (cmrr bench, 30 samples)
    Holding g1 and g2 with about 18 pF each to vss gave 51.4 dB nominal at
    fast_hot but 46.3 dB at slow_cold.
 
+Common mode reached x - y at -26 dB (front end, fast_hot, schematic)
+   With the servo replaced by sources at its operating point, a common-mode
+   move of g1 and g2 (which inp and inn follow) reached x - y at -32.6 dB
+   below 1 kHz and at -26 to -27 dB from 20 kHz to 10 MHz, where the wake
+   excursions live. Two causes add. The bottom sink's output resistance is
+   only about 4.8 kohm with inn at 0.72 V, against about 28 kohm for the top
+   source, and the sinks at inn lose more than those at inp. Above the
+   filter corners, the gate lines of the sinks were held only by filter
+   capacitors not much larger than the gate and gate-drain capacitance of
+   the wide devices, so inp and inn dragged the gates along and every sink's
+   output conductance rose about fivefold. The four NMOS gate lines now carry
+   four times the capacitance with a quarter of the resistance (same
+   corners), the two cascode bias legs run 200 uA to slew them, and the
+   element midpoint is 0.04 V higher, with the injection cascode gate 0.04 V
+   higher to keep the injection cascodes out of triode at slow_cold. The
+   worst conversion over the five corners is now -33.4 dB (fast_hot), and
+   CMRR at 10 MHz (cmrr bench) went from 51.1 to 64.0 dB at tt, 43.8 to
+   55.6 dB at fast_hot and 46.6 to 60.1 dB at slow_hot.
+
+Midpoint raised too far for slow_cold (front end, cmrr bench, 30 samples, schematic)
+   A midpoint 0.08 V higher gave -34.9 dB of conversion at fast_hot, but at
+   slow_cold the injection sources and their cascodes were left within 80 mV
+   of triode. The conversion there rose from -41 to -35 dB at 10 MHz, and the
+   worst CMRR under mismatch at slow_cold fell to 42.6 dB. Half the raise
+   keeps every corner's worst sample between 44.3 dB (slow_cold) and 56.8 dB
+   (tt).
+
+Bias lines still settling 20 us after the release (channel, wake bench, tt, schematic)
+   With the larger filter capacitors, the 1 um bypass switches needed about
+   0.46 us to settle the bottom cascode line in boost. The bottom gate was
+   still 33 mV off at the release, settled with the read-mode filter corner,
+   and the output reached -41 mV at 20 us. The bypass width now grows with
+   the capacitance, 1 um of NMOS for every four units. Switches of 1 um a
+   unit kicked every line as far as the smallest one and gave a 6.7 mV glitch
+   at fast_hot. Half-width dummy switches on the gate made it 8.4 mV, because
+   boost_hv and boost_hv_b do not switch at the same instant.
+
 Servo
 -----
 
@@ -108,6 +145,53 @@ Charge left on C_diff by the CMFB pair
 Slow bias start
    A large read-mode diode on ibn_ota took 0.86 us to charge. Small 2 x 1 um
    units bring the bias up in under 300 ns.
+
+Glitch of 7.1 mV at the boost edge (channel, wake bench, fast_hot, schematic)
+   The pcas read share was switched at its drain. For the 3 ns that ibn_ota
+   took to fall from its boost level, the tap drew 26 units at the boost
+   current, pcas fell 90 mV, and the folding nodes emptied their charge into
+   g1 and g2. Their common mode jumped 30 mV within 5 ns, and the front end
+   passed that to the output. The tap is now switched at its gate and held
+   off in boost, so its current starts from zero. The common-mode jump fell
+   to 7 mV and the output glitch to 2 mV.
+
+Release bump of 11 mV under mismatch (channel, wake bench, slow_cold sample 7, schematic)
+   About 200 ns after the release the output swung 11 mV and took 0.4 us
+   more to return (wake 2.66 us), while the nominal run showed 3 mV. The
+   pcas boost share followed ibn_ota, so pcas rose 0.23 V to its read value
+   within nanoseconds while the folding sources still carried their boost
+   current on the glide. They were pushed into triode, and their mismatch
+   moved g1 - g2 by 0.24 mV. The boost share now takes its gate from the glide
+   node, so pcas falls with the folding current. The same sample peaks at
+   1.4 mV, and the nominal release error is 1.2 to 1.8 mV at the five corners.
+
+vcm lifted 62 mV after the release (channel, wake bench, fast_hot, schematic)
+   The CMFB reference pair's sources rise about 0.37 V when its current drops
+   336 times, and the pair's gate charge lifted vcm behind its 1 Mohm filter.
+   inp and inn followed by 41 mV, then undershot by 10 mV while the read-mode
+   CMFB caught up, and the output last left the 5 mV window at 14.8 us. A
+   0.85 pF capacitor from vcm to nbias, which falls by about as much on the
+   glide, takes the charge back. vcm now moves at most 7 mV.
+
+vcm not settled at the release (channel, wake bench, slow_cold, schematic)
+   vcm was still 18 mV low when boost fell, because in boost it settled
+   through the 48 kohm of the midpoint replica, against the filter capacitor
+   and the vcm compensation capacitor. The CMFB then carried inp and inn down
+   37 mV over the next microsecond, where the read loop took 30 us to bring
+   them back. The replica now runs 40 uA into two XM1 fingers and half the
+   resistor, and vcm is within 0.4 mV at the release. inp and inn still fell
+   21 mV at slow_cold and slow_hot after the release, because nbias returned
+   more than the pfold charge at the slow corners. With five of the six
+   common-mode units on nbias and one on vss, they move at most 16 mV
+   (slow_hot and slow_cold) and 4 mV at fast_hot.
+
+Common mode of g1 and g2 dragged down for 20 us (channel, wake bench, fast_hot, schematic)
+   With vcm held, the common mode of g1 and g2 fell 27 mV over 8 us and the
+   output reached -8.3 mV. The common-mode capacitors returned to ncomp, a
+   diode whose read-mode current is so small that it settled over tens of
+   microseconds. They now return to nbias, which swings as far but follows
+   the glide, and the ncomp branch is gone. At fast_hot the common mode of
+   inp and inn then stayed within 10 mV.
 
 Second stage
 ------------
@@ -190,3 +274,22 @@ Gates g1 and g2 open after the pair was split into two rows (signoff lvs)
    Each row has its own gate trunks, so the second pair row's gates formed
    separate nets with the port labels on both. The g1 and g2 trunks of the
    two rows are now joined at their left ends on metal3.
+
+Wake bench
+----------
+
+Wake hidden by a 5 us quiet window (channel, wake bench, slow_hot and fast_hot, schematic)
+   The bench stopped 2.8 us after the release and reported 2.05 us. A copy
+   with a 60 us window showed the output swinging to -8.5 mV (slow_hot) and
+   -7.6 mV (fast_hot) and last leaving the 5 mV window at 12.7 and 14.8 us.
+   At 5 us the error was crossing zero, so the short window saw nothing. The
+   quiet window now runs 152 us past the release, five times the slowest
+   read-mode time constant, with a 15 ns step limit, and the figure is the
+   last exit over all of it.
+
+Pacing pulse that set no breakpoints (ngspice)
+   A pulse with zero width, whose rise and fall filled its period, gave one
+   breakpoint and then none, so the tone ran at the 15 ns step limit. The
+   pacing pulses have equal rise, width and fall, 2 ns each, which keeps the
+   steps near 1 ns over the release and the tone. The tone gain at tt is
+   within 0.001 dB of a run with a 1 ns step limit throughout.
