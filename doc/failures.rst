@@ -74,8 +74,11 @@ Midpoint raised too far for slow_cold (front end, cmrr bench, 30 samples, schema
    slow_cold the injection sources and their cascodes were left within 80 mV
    of triode. The conversion there rose from -41 to -35 dB at 10 MHz, and the
    worst CMRR under mismatch at slow_cold fell to 42.6 dB. Half the raise
-   keeps every corner's worst sample between 44.3 dB (slow_cold) and 56.8 dB
-   (tt).
+   gave 44.3 dB there. With the later vcm replica and common-mode capacitor
+   changes, the worst samples (cmrr bench, 30 samples, schematic) are 42.5 dB
+   at slow_cold, 50.1 dB at slow_hot, 51.2 dB at fast_hot, 53.2 dB at tt and
+   54.7 dB at fast_cold. Before this work slow_cold's worst was 50.1 dB, so
+   slow_cold is now the thin corner.
 
 Bias lines still settling 20 us after the release (channel, wake bench, tt, schematic)
    With the larger filter capacitors, the 1 um bypass switches needed about
