@@ -11,13 +11,22 @@ all: signoff
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# the drawn input stage core
-layout: build/layout/input_stage.gds
+# the drawn input stage core, and its extraction for simulation with merged fingers
+layout: build/layout/input_stage.gds build/layout/input_stage.spice
 
 build/layout/input_stage.gds: layout/input_stage.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_stage.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+build/layout/input_stage.spice: build/layout/input_stage.gds layout/extract.tcl netlist/input_stage.spice
+	rm -rf build/layout/extract
+	mkdir -p build/layout/extract
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1 < /dev/null
+	@test -s build/layout/extract/input_stage.raw.spice || { tail -20 build/layout/extract.log; exit 1; }
+	{ grep '^\.subckt input_stage ' netlist/input_stage.spice; \
+	  sed -E 's/ M=([0-9]+)$$/ m=\1 mult=\1/' build/layout/extract/input_stage.raw.spice; \
+	  echo '.ends input_stage'; } > $@
 
 # every configuration, whole; signoff's last line is the verdict
 signoff: layout

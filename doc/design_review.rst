@@ -71,7 +71,9 @@ covers it. Rows are those of ``signoff/hoist.toml`` and the limits it includes.
    * - R8
      - CI on 2 cores: 15 long channel transients take 35 to 50 minutes.
      - medium
-     - The wake bench stops at 7 us, and the model's own run at 4 us.
+     - The wake bench takes a 15 ns step limit over its quiet window and
+       fine steps only over the boost phase, the release and the tone
+       (43 s of CPU a run at tt, 46 s at fast_hot).
      - CI wall time, recorded with each change.
    * - S1
      - Gain and the upper band edge are held to the schematic only. At
@@ -79,11 +81,12 @@ covers it. Rows are those of ``signoff/hoist.toml`` and the limits it includes.
        from 72 to 82 ohm and the gain from 29 to 27.9 dB, while the one
        extracted row (noise) still passes.
      - high
-     - The input stage's own configuration gets rows for ``gain_10meg_db``
-       and ``f_high_mhz`` with the specification's limits at every corner,
-       run on the whole channel with the extracted input stage.
-     - Not built yet: the input stage's layout and configuration stand in
-       the pending list with this rule.
+     - The input stage is drawn, and ``signoff/hoist.toml`` gives it its
+       layout, so every channel row (gain, f_high, wake, CMRR and the rest)
+       runs with the extracted core at every corner.
+     - Rows ``gain_10meg`` and ``f_high`` at every corner on the extracted
+       core. Source wiring resistance is not extracted (capacitance only),
+       so the straps of the 4 mA paths are drawn 5 um wide.
    * - S2
      - A nominal error of 4.5 mV at release passes the wake row (2.04 us),
        and a 1.5 mV mismatch shift of the same sign passes ``release_step``,
@@ -92,5 +95,79 @@ covers it. Rows are those of ``signoff/hoist.toml`` and the limits it includes.
      - medium
      - The nominal error just after release is held to 3.5 mV at every
        corner, so 1.5 mV of the window is left to mismatch.
-     - Row ``release_error`` (wake bench, every corner). It is missed at four
-       corners and stands in the pending list.
+     - Row ``release_error`` (wake bench, every corner).
+
+Review of the first circuit
+---------------------------
+
+The whole channel was then read as netlists and waveforms, with a copy of the
+wake deck run over a 60 us quiet window. Its findings and what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - slow_hot and fast_hot, nominal: the output drifts after the release,
+       peaks at -8.5 and -7.6 mV some 6 us later and last leaves the 5 mV
+       window at 12.7 and 14.8 us. The 5 us quiet window ended while the
+       error crossed zero, so the bench reported 2.05 us.
+     - high
+     - Bench: the quiet window runs 152 us past the release (five of the
+       slowest read-mode time constants), and the figure is the last exit
+       over all of it. Circuit, at the cause: a 0.85 pF capacitor from vcm to
+       nbias takes back the gate charge of the CMFB reference pair, whose
+       sources rise 0.37 V at the release; the common-mode capacitors of
+       g1 and g2 return to nbias (and one unit to vss) instead of a slow
+       compensation node; the vcm replica runs at 40 uA so vcm has settled
+       before the release. The front end's rejection of a slow common-mode
+       move went from -26 to -33 dB at its worst corner: the NMOS bias gate
+       lines carry four times the filter capacitance at a quarter of the
+       resistance, and the element midpoint is 0.04 V higher.
+     - Rows ``wake`` and ``release_error`` at every corner on the long
+       window; tests of the wake measure with a late excursion, a run cut
+       at 5 us, and a run still outside the window at its end.
+   * - L2
+     - fast_hot, sample 4: 3.65 us even with the short window, and the wake
+       under mismatch ran at tt only.
+     - high
+     - Fixed with L1.
+     - Row ``wake_mismatch``, ten samples at every corner.
+   * - L3
+     - fast_hot, 30 samples: worst CMRR 41.2 dB, 1.2 dB from the limit before
+       layout. Most of it was systematic: the bottom sink at inn had about
+       0.5 mS of output conductance against 0.12 mS for the top source at
+       inp, and g1 and g2 follow a 10 MHz common-mode drive.
+     - medium
+     - The stiffer sink gate lines and the higher midpoint of L1 balance
+       the two sides. The midpoint was raised by only half of what
+       fast_hot alone wanted, because slow_cold's injection cascodes then
+       came near triode.
+     - Row ``cmrr_corners``, 30 samples at every corner, on the extracted
+       core.
+   * - L4
+     - fast_hot, 2.245 us: a 5 ns, 7.1 mV glitch as boost falls.
+     - medium
+     - The path was the servo's cascode bias, not switch overlap. Its read
+       share was switched at its drain, so for the 3 ns that ibn_ota took
+       to fall it drew 26 units at the boost current and pcas fell 90 mV,
+       which dumped charge into g1 and g2. The share is now switched at
+       its gate and held off in boost, and the boost unit follows the
+       release glide.
+     - Row ``release_error`` at every corner.
+   * - L5
+     - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so
+       .noise can read low.
+     - low
+     - The noise bench writes every generator at 10 MHz with its sign
+       (``sqrnoise``), lists the largest contributors in its log and counts
+       the negative ones. At tt five are negative (level-shifter output
+       devices and XMSW_READ), together about 5e-10 of the total, so the
+       figure is not lowered.
+     - ``noise_negative_count`` and the contributor list in the noise
+       bench's log; ``tests/test_noise_post.py``.
