@@ -85,8 +85,9 @@ covers it. Rows are those of ``signoff/hoist.toml`` and the limits it includes.
        layout, so every channel row (gain, f_high, wake, CMRR and the rest)
        runs with the extracted core at every corner.
      - Rows ``gain_10meg`` and ``f_high`` at every corner on the extracted
-       core. Source wiring resistance is not extracted (capacitance only),
-       so the straps of the 4 mA paths are drawn 5 um wide.
+       core. Wire resistance is not extracted (capacitance only), so the
+       drawn source wiring is judged by its width alone: 3.6 um bands of
+       stacked metal2 and metal3 over the 4 mA rows.
    * - S2
      - A nominal error of 4.5 mV at release passes the wake row (2.04 us),
        and a 1.5 mV mismatch shift of the same sign passes ``release_step``,

@@ -296,3 +296,20 @@ Pacing pulse that set no breakpoints (ngspice)
    pacing pulses have equal rise, width and fall, 2 ns each, which keeps the
    steps near 1 ns over the release and the tone. The tone gain at tt is
    within 0.001 dB of a run with a 1 ns step limit throughout.
+
+Extracted core thirteen times slower to simulate (channel, wake bench, tt, extracted)
+   signoff's extraction gives every finger its own transistor, 928 in the core,
+   and one wake run took about 10 minutes against 45 s on the schematic. The 55
+   wake runs of a sign-off would not fit the CI time. ``make layout`` now also
+   writes an extraction with the parallel fingers merged (19 devices, each with
+   ``mult`` equal to its ``m``), and both configurations simulate it. A wake
+   run at fast_hot takes about 80 s.
+
+Release error of 6.2 mV on the first merged extraction (wake bench, fast_hot, extracted)
+   The first merged netlist was extracted from the cell hierarchy, so the
+   generator cells put their gate and well capacitance on the substrate rather
+   than on the isolated p-well pockets (g1 to vss 418 fF, where g1 to inp is
+   191 fF). The release moved the pockets' charge through the wrong node, and
+   release_error rose from 1.54 to 6.19 mV. The cell is now flattened before
+   extraction, as signoff does, and every capacitor matches the per-finger
+   extraction (10.4 pF in all), with release_error 1.53 mV.
