@@ -12,9 +12,8 @@ xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel
 .param edge = 200p
 
 * The quiet window runs 152 us past the release, five times the slowest read-mode
-* time constant, and the tone follows for 2 us.
+* time constant, and the tone follows for 2 us, to the end of the tran below.
 .param t_tone = 155u
-.param t_end = 157u
 
 Vwake wake_request 0 pwl(0 0 {t_request} 0 {t_request + edge} {vdd_dig})
 Ven en_drive 0 dc {vdd_dig} pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig})
