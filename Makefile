@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff layout test sim wake-mismatch pending clean
+.PHONY: all signoff layout test sim wake-mismatch plots pending clean
 
 all: signoff
 
@@ -45,6 +45,10 @@ sim:
 # the wake bench with its ten mismatch samples at tt
 wake-mismatch:
 	signoff sim signoff/hoist.toml wake --corner tt
+
+# the datasheet's curves, from the ac, noise and wake benches and the drawn core
+plots: layout
+	$(PYTHON) doc/plots.py
 
 pending:
 	@cat signoff/pending

@@ -13,6 +13,9 @@ set num_threads=1
 save outp outn
 ac dec 40 100 2G
 let gain = db(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac_sweep.dat gain
 meas ac gain_10meg_db find gain at=10e6
 meas ac gain_mid find gain at=1e6
 let edge = gain_mid - 3

@@ -29,5 +29,12 @@ unset sqrnoise
 noise v(outp,outn) vsig lin 1 500e3 500e3
 let vn_500k_nv = inoise_spectrum * 1e9
 echo "vn_500k_nv = $&vn_500k_nv"
+
+* spectrum with every contributor, for the datasheet. A swept .noise leaves its
+* integrated plot current, so the spectrum is the plot before it.
+set sqrnoise
+noise v(outp,outn) vsig dec 10 1e3 1e9 1
+setplot previous
+wrdata noise_sweep.dat all
 .endc
 .end
