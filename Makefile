@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff layout test sim wake-mismatch pending clean
+.PHONY: all signoff layout test sim wake-mismatch logic flow pending clean
 
 all: signoff
 
@@ -45,6 +45,13 @@ sim:
 # the wake bench with its ten mismatch samples at tt
 wake-mismatch:
 	signoff sim signoff/hoist.toml wake --corner tt
+
+# the sequencer's Icarus benches, and its ORFS flow with sign-off timing
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 pending:
 	@cat signoff/pending

@@ -313,3 +313,20 @@ Release error of 6.2 mV on the first merged extraction (wake bench, fast_hot, ex
    release_error rose from 1.54 to 6.19 mV. The cell is now flattened before
    extraction, as signoff does, and every capacitor matches the per-finger
    extraction (10.4 pF in all), with release_error 1.53 mV.
+
+Wake sequencer
+--------------
+
+Power-down draw of 32 uA from the stock clock tree (flow bench, routed, ff_100C_1v95)
+   The first flow run let the stock clock tree synthesis start at the clock
+   port. It traced through the AND gate and put eight clkbuf_8 ahead of it,
+   two of them delay buffers that balanced the gated branch. These toggle at
+   50 MHz while wake is low, and OpenSTA's power report of the routed netlist
+   gave 62 uW in power-down, 32 uA from 1.95 V, against the 10 uA limit of
+   the whole channel. The power bench runs the synthesised netlist, which has
+   no clock tree, so it could not show this. The flow now builds a tree on the
+   gated clock only, from clkbuf_1 and clkbuf_2, and the clock port drives the
+   two synchroniser flip-flops, the gate latch and the AND gate directly. The
+   same report now gives 7.7 uW (3.9 uA), almost all of it in those three
+   clocked cells, and the slack rose at both corners because the hold repair
+   sees the gated tree's whole latency.
