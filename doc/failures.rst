@@ -313,3 +313,38 @@ Release error of 6.2 mV on the first merged extraction (wake bench, fast_hot, ex
    release_error rose from 1.54 to 6.19 mV. The cell is now flattened before
    extraction, as signoff does, and every capacitor matches the per-finger
    extraction (10.4 pF in all), with release_error 1.53 mV.
+
+Model bench
+-----------
+
+Servo sweep with gmin stepping at every point (model bench, servo deck, tt)
+   A 401-point DC sweep of x - y with the servo's outputs held needed dynamic
+   gmin stepping at every point and took 38 s of the bench's CPU time. g0 now
+   comes from an .ac at 100 Hz, the tail current from a nine-point sweep to
+   0.4 V either side, and the offset from the current at zero drive, which
+   takes 1.5 s.
+
+Noise written from the integrated plot (ngspice)
+   After a swept .noise the current plot is the integrated noise, so
+   ``wrdata all`` wrote one row and no frequency in the sweep could be read.
+   The decks now select the spectral plot with ``setplot previous`` first.
+
+Common-mode move too small with the servo's sense held (model bench, release deck, tt)
+   The first release deck fed both servo inputs from the common mode of x
+   and y, so g1 - g2 stayed at zero and the element carried 3.3 mA. The gates'
+   common mode moved 3.0 mV at the release and returned in 3.2 us, against
+   7.7 mV and 14.5 us on the channel. The deck now closes the servo on the
+   input stage, and the model reads only the gates' common mode from it.
+
+Common mode that does not return as one exponential (model bench, release deck, fast_cold)
+   At fast_cold the gates' common mode fell 3.3 mV, came back in 0.3 us,
+   overshot by 2.5 mV at 8 us and took some 30 us more. A single fitted time
+   constant caught only the fast part. The model now takes the measured
+   deviation itself and passes it through the front end's common-mode gain
+   and the read loop's high pass.
+
+Held run that never woke up (model bench, boost polarity fault, tt)
+   With the servo's boost inputs swapped the gates never came up while boost
+   was held, so the output sat at zero, inside 5 mV of the boost-mode value,
+   and the settling measure stopped the bench. A held run with no excursion
+   now has no settling value, and the wake comparison still runs.
