@@ -97,4 +97,4 @@ At 10 MHz the model's noise list at tt is led by M1 and M2 (1.02 nV/rtHz), then 
 
 `tests/faults/boost_polarity.patch` gives the servo instance boost_hv_b in place of boost_hv and the reverse. The block decks do not see it. On a copy with the patch applied, the model bench at tt printed wake_error_pct = 65.22: the model still gives 2.05 us, while the channel's servo runs at its read current through the hold, the gates never come up, and the channel only wakes once boost falls and the servo switches to its boost current, 5.89 us after the request. The held run of that copy never leaves the 5 mV window, because the output sits near zero with the gates down, so it has no settling time and model_settle has no value.
 
-One model bench run takes about 105 to 112 s of CPU on one thread, of which the wake transient takes about 70 s, the held transient 10 s and the block decks 25 s.
+One model bench run took 93 to 101 s of CPU on one thread in the runs above (95 s for the faulted copy). At tt the block decks took about 24 s and the held transient 10 s, and the wake transient took the rest.
