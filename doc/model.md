@@ -62,7 +62,7 @@ The runs below are `signoff sim signoff/hoist.toml model --corner C -j 1 --sampl
 
 The model settles later than the transistors at every corner. The channel's final approach is faster than tau, and a 0.2 mV step of the element signal at 4 us decays with a local time constant that shortens from 37 to 30 ns (tt, extracted core, boost held), against 38.6 ns from the model and a 4.1 MHz boosted loop crossover from the stab bench. A slow tail of the opposite sign follows (-0.4 mV at tt, -1.6 mV at slow_hot, gone within about 1 us), so the output crosses 5 mV earlier than a single exponential would.
 
-The model's small-signal figures against the ac and noise benches (extracted core, as listed in the README; the tt ac figures were rerun with this worktree and agree):
+The model's small-signal figures against the ac and noise benches in parentheses (extracted core, from the project's results table, with the ac bench rerun at tt to the same figures):
 
 | Corner | Gain, dB | f_high, MHz | f_low, kHz | Noise 10 MHz, nV/rtHz | Noise 500 kHz, nV/rtHz |
 |---|---|---|---|---|---|
