@@ -599,6 +599,7 @@ def main():
         decks = Decks(header, netlist, float(vdd), float(vdd_dig))
         parameters, figures, noise = block_parameters(folder, decks)
         predicted = hoist_model.wake(parameters, figures["cm_move"], TIMING)
+        hold = hoist_model.minimum_hold(parameters, figures["cm_move"], TIMING)
         low, high = hoist_model.band_edges(parameters)
         gain = hoist_model.gain_db(10e6, parameters)
         noise_10meg, total_10meg = hoist_model.input_noise(10e6, parameters, noise["front"],
@@ -632,6 +633,10 @@ def main():
     print(f"tau_read_us = {predicted.tau_read * 1e6:.4g}")
     print(f"slew_us = {(predicted.t_slew_end - predicted.t_slew_start) * 1e6:.4g}")
     print(f"release_step_model_mv = {predicted.release_step * 1e3:.4g}")
+    if hold is None:
+        print("min_hold_cycles has no value: the output leaves the window even after 255 cycles")
+    else:
+        print(f"min_hold_cycles = {hold}")
     print(f"gain_10meg_model_db = {gain:.4g}")
     print(f"f_high_model_mhz = {high / 1e6:.4g}")
     print(f"f_low_model_khz = {low / 1e3:.4g}")

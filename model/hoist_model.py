@@ -275,3 +275,31 @@ def wake(p, cm_move, timing=Timing(), quiet=152e-6, step=2e-9):
         t_wake = timing.t_release + t_exit - timing.t_request
 
     return Wake(t0, t1, tau_boost, tau_read, residual, release_step, t_settle, t_wake)
+
+
+def minimum_hold(p, cm_move, timing=Timing(), period=20e-9, longest=255):
+    """Fewest boost periods after which the output stays in the window from the release on.
+
+    None when even the longest hold leaves the output outside the window.
+    """
+    def wakes_at_release(hold):
+        release = timing.t_enable + hold * period
+        try:
+            result = wake(p, cm_move, dataclasses.replace(timing, t_release=release))
+        except ModelError:
+            return False
+        return result.t_wake <= release - timing.t_request + period / 1000
+
+    check_move(cm_move)
+    if not wakes_at_release(longest):
+        return None
+
+    # a longer hold leaves a smaller residual, so the condition is monotonic
+    short, long = -1, longest
+    while long - short > 1:
+        middle = (short + long) // 2
+        if wakes_at_release(middle):
+            long = middle
+        else:
+            short = middle
+    return long

@@ -123,6 +123,26 @@ def test_settling_catches_a_halved_g0():
     assert slow > 1.05 * fast
 
 
+def test_minimum_hold_is_the_settling_time_in_clock_periods():
+    # with no offset shift the output stays in the window once the residual is under 5 mV
+    p = parameters()
+    settle = hm.wake(p, QUIET_CM, TIMING).t_settle
+    expected = math.ceil((settle + 0.2e-6 - 0.25e-6) / 20e-9)
+    assert hm.minimum_hold(p, QUIET_CM, TIMING) == expected
+    assert 50 < expected < 100
+
+
+def test_minimum_hold_catches_a_halved_g0():
+    fast = hm.minimum_hold(parameters(), QUIET_CM, TIMING)
+    slow = hm.minimum_hold(parameters(g0_boost=400e-6), QUIET_CM, TIMING)
+    assert slow > fast + 3
+
+
+def test_minimum_hold_of_a_step_that_never_fits_has_no_value():
+    # a 10 mV release step leaves the window whatever the hold
+    assert hm.minimum_hold(parameters(offset_boost=2e-3), QUIET_CM, TIMING) is None
+
+
 def test_release_step_decays_with_the_read_loop():
     # 2 mV of servo offset shift times A2 = 5 is a 10 mV step, out after tau_read ln 2
     tau_read = 2 * 100e-12 / (7 * 4e-6)
