@@ -53,7 +53,7 @@ logic:
 flow:
 	$(PYTHON) flow/run.py
 
-# the datasheet's curves, from the ac, noise and wake benches and the drawn core
+# the datasheet's curves, after make signoff: gain and wake from its runs, noise on the schematic, and the drawn core
 plots: layout
 	$(PYTHON) doc/plots.py
 

@@ -1,8 +1,9 @@
 """Datasheet curves from the benches' runs: gain, input noise, wake-up and the drawn core.
 
 Writes doc/gain.png, doc/noise.png, doc/wake.png and doc/input_stage_layout.png.
-The benches run through signoff sim with the extracted input stage core, so
-make layout must have run first. The noise curve is taken on the schematic,
+The gain and wake curves are read from the runs of the last signoff run of
+signoff/hoist.toml (build/signoff/hoist), with the extracted input stage core.
+The noise curve comes from its own run of the noise bench on the schematic,
 whose device names say which transistor each contributor is.
 """
 
@@ -30,7 +31,7 @@ NOISE_TRACES = 5
 SIZE = (6.4, 3.8)
 
 
-def simulate(bench, corners, out, cores, schematic=False):
+def simulate(bench, corners, out, cores, schematic):
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(cores), "--out", out] + (["--schematic"] if schematic else [])
     print("$", " ".join(command), flush=True)
@@ -60,7 +61,7 @@ def plot_gain(folder, png):
     axes.set_ylim(0, 40)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain outp - outn (dB)")
-    axes.set_title("Read-mode gain, ac bench, extracted core")
+    axes.set_title("Read-mode gain, ac bench, extracted core, signoff run")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower center")
     figure.tight_layout()
@@ -120,7 +121,7 @@ def plot_wake(folder, png):
         axes.grid(True, linewidth=0.3)
     near.set_ylim(-150, 150)
     near.set_ylabel("mV")
-    near.set_title("Wake-up from power-down, wake bench, tt, extracted core", fontsize=9)
+    near.set_title("Wake-up from power-down, wake bench with the sequencer, tt, extracted core", fontsize=9)
     near.legend(fontsize=7, loc="upper right")
 
     quiet = (time > release) & (time < tone)
@@ -140,14 +141,15 @@ def plot_layout(png):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("-j", "--cores", type=int, default=5)
+    parser.add_argument("--runs", default=os.path.join(ROOT, "build", "signoff", "hoist", "spec"),
+                        help="the spec folder of a signoff run of signoff/hoist.toml")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "plots"))
     args = parser.parse_args()
 
     doc = os.path.join(ROOT, "doc")
-    plot_gain(simulate("ac", CORNERS, os.path.join(args.out, "ac"), args.cores), os.path.join(doc, "gain.png"))
+    plot_gain(os.path.join(args.runs, "ac"), os.path.join(doc, "gain.png"))
+    plot_wake(os.path.join(args.runs, "wake"), os.path.join(doc, "wake.png"))
     plot_noise(simulate("noise", ["tt"], os.path.join(args.out, "noise"), 1, schematic=True), os.path.join(doc, "noise.png"))
-    plot_wake(simulate("wake", ["tt"], os.path.join(args.out, "wake"), 1), os.path.join(doc, "wake.png"))
     plot_layout(os.path.join(doc, "input_stage_layout.png"))
     return 0
 
