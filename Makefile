@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff layout test sim wake-mismatch logic flow plots pending clean
+.PHONY: all signoff layout sequencer test sim wake-mismatch logic flow plots pending clean
 
 all: signoff
 
@@ -28,8 +28,33 @@ build/layout/input_stage.spice: build/layout/input_stage.gds layout/extract.tcl 
 	  sed -E 's/ M=([0-9]+)$$/ m=\1 mult=\1/' build/layout/extract/input_stage.raw.spice; \
 	  echo '.ends input_stage'; } > $@
 
+# the wake sequencer on the kit's standard cells, as a SPICE subcircuit for the wake and power benches
+CELL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQUENCER_SYNTH := read_liberty -lib $(CELL_LIBERTY); \
+	read_slang rtl/wake_sequencer.sv --top wake_sequencer; \
+	hierarchy -check -top wake_sequencer; \
+	synth -top wake_sequencer -flatten; \
+	techmap -map $(FLOW_HOME)/platforms/sky130hd/cells_latch_hd.v; \
+	dfflibmap -liberty $(CELL_LIBERTY); \
+	abc -liberty $(CELL_LIBERTY) -dont_use *lpflow* -dont_use *probe*; \
+	hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	opt_clean -purge; \
+	check -assert; \
+	stat -liberty $(CELL_LIBERTY); \
+	write_json build/sequencer/wake_sequencer.json
+
+sequencer: build/sequencer/wake_sequencer.spice
+
+build/sequencer/wake_sequencer.json: rtl/wake_sequencer.sv
+	mkdir -p build/sequencer
+	yosys -q -l build/sequencer/yosys.log -p '$(SEQUENCER_SYNTH)'
+
+build/sequencer/wake_sequencer.spice: build/sequencer/wake_sequencer.json tools/yosys_spice.py
+	$(PYTHON) tools/yosys_spice.py --top wake_sequencer $< $(CELL_SPICE) $@
+
 # every configuration, whole; signoff's last line is the verdict
-signoff: layout
+signoff: layout sequencer
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -39,11 +64,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing
-sim:
+sim: sequencer
 	signoff sim signoff/hoist.toml $(BENCH) --corner $(CORNER)
 
 # the wake bench with its ten mismatch samples at tt
-wake-mismatch:
+wake-mismatch: sequencer
 	signoff sim signoff/hoist.toml wake --corner tt
 
 # the sequencer's Icarus benches, and its ORFS flow with sign-off timing
