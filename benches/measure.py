@@ -54,6 +54,28 @@ def read_value(path):
     return value
 
 
+def read_op(path, names):
+    """Named values of an operating-point wrdata file written with wr_vecnames.
+
+    The header names the last values of the row (ngspice may put a scale before them).
+    """
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+        header, values = rows[0], [float(value) for value in rows[-1]]
+    except (OSError, IndexError, ValueError) as error:
+        raise MeasureError(f"cannot read operating-point values from {path}: {error}") from error
+    if len(rows) != 2 or len(values) < len(header):
+        raise MeasureError(f"{path} is not one header and one row of values")
+    named = dict(zip(header, values[len(values) - len(header):]))
+    missing = [name for name in names if name not in named]
+    if missing:
+        raise MeasureError(f"{path} has no value {', '.join(missing)} (header: {' '.join(header)})")
+    if not all(math.isfinite(named[name]) for name in names):
+        raise MeasureError(f"{path} holds nan or inf")
+    return {name: named[name] for name in names}
+
+
 def _check_waveform(time, *signals):
     if len(time) < 2:
         raise MeasureError("a waveform needs at least two samples")
@@ -104,6 +126,16 @@ def wake_events(time, wake, boost, sig):
     if t_tone <= t_release:
         raise MeasureError("the tone starts before boost is released")
     return t_request, t_release, t_tone
+
+
+def sequencer_edges(time, en, boost):
+    """Times at half swing of the first rise of en, and of the first rise and fall of boost."""
+    _check_waveform(time, en, boost)
+    t_enable = crossing(time, en, _mid_level(en, "en"), rising=True)
+    boost_level = _mid_level(boost, "boost")
+    t_boost = crossing(time, boost, boost_level, rising=True)
+    t_release = crossing(time, boost, boost_level, rising=False, after=t_boost)
+    return t_enable, t_boost, t_release
 
 
 def wake_time(time, out, wake, boost, sig, out_read, window):

@@ -1,29 +1,43 @@
-Hoist power bench: power-down current, then active power in read mode
+Hoist power bench: power-down current with the sequencer clocked, then active power in read mode
 .include ../netlist/hoist_channel.spice
 .include fixture.spice
+.include sequencer.spice
 
 xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel
 
-* power-down to 2 us, wake with the sequencer's timing, read from 4.04 us
-.param t_enable = 2u
-.param t_release = 4.04u
-.param edge = 200p
-
-Ven en_drive 0 pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig})
-Vboost boost_drive 0 pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig} {t_release} {vdd_dig} {t_release + edge} 0)
+* The wake request comes 2 us later than on the wake bench, so bias_en and boost
+* rise at the 2.25 us clock edge and boost falls at 4.25 us.
+.param t_request = 2.2u
+.param clock_pulses = 0
+Vwake wake_request 0 pwl(0 0 {t_request} 0 {t_request + 200p} {vdd_dig})
 Vsig elem_p elem_sig 0
+
+* KLU and Gear integration for the sequencer's cells, as on the wake bench
+.option klu method=gear
 
 .control
 set num_threads=1
-save vsupply_vdd#branch vsupply_vccd#branch vdd_supply vccd_supply
+save vsupply_vdd#branch vsupply_vccd#branch vdd_supply vccd_supply en boost
 tran 2n 6u 0 2n
-let i_total = -(vsupply_vdd#branch + vsupply_vccd#branch)
-let p_total = -(vsupply_vdd#branch * v(vdd_supply) + vsupply_vccd#branch * v(vccd_supply))
+let i_vdd = -vsupply_vdd#branch
+let i_vccd = -vsupply_vccd#branch
+let i_total = i_vdd + i_vccd
+let p_total = i_vdd * v(vdd_supply) + i_vccd * v(vccd_supply)
+let enable = v(en)
+let boost_level = v(boost)
+set wr_singlescale
+set wr_vecnames
+wrdata power_tran.dat i_vdd i_vccd enable boost_level
+
+* power-down over 50 clock periods, after the reset
 meas tran i_pd avg i_total from=1u to=2u
+meas tran i_pd_vccd avg i_vccd from=1u to=2u
 meas tran p_active avg p_total from=5.5u to=6u
 let i_pd_ua = i_pd * 1e6
+let i_pd_vccd_ua = i_pd_vccd * 1e6
 let p_active_mw = p_active * 1e3
 echo "i_pd_ua = $&i_pd_ua"
+echo "i_pd_vccd_ua = $&i_pd_vccd_ua"
 echo "p_active_mw = $&p_active_mw"
 .endc
 .end

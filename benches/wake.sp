@@ -1,52 +1,76 @@
 Hoist wake bench: wake-up from power-down, a long quiet window in read mode, then a 10 MHz tone
 .include ../netlist/hoist_channel.spice
 .include fixture.spice
+.include sequencer.spice
 
 xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel
 
-* Sequencer timing from the bench: the wake request at 0.2 us, en and boost
-* two 50 MHz cycles later, boost released after hold_cycles = 100.
+* The wake request at 0.2 us. The sequencer raises bias_en (en) and boost at the
+* 0.25 us clock edge and drops boost at the 2.25 us edge, and the pacing below
+* follows those two times.
 .param t_request = 0.2u
-.param t_enable = 0.24u
-.param t_release = 2.24u
+.param t_enable = 0.25u
+.param t_release = 2.25u
 .param edge = 200p
+
+* The clock stops after 120 pulses, seven cycles after ready, and stays low from
+* 2.4 us. Each running edge forces small steps through the sequencer's 764
+* transistors, and a clocked quiet window would add over two hours a run. The
+* flip-flops' switching current in read mode is therefore not seen here.
+.param clock_pulses = 120
 
 * The quiet window runs 152 us past the release, five times the slowest read-mode
 * time constant, and the tone follows for 2 us, to the end of the tran below.
 .param t_tone = 155u
 
 Vwake wake_request 0 pwl(0 0 {t_request} 0 {t_request + edge} {vdd_dig})
-Ven en_drive 0 dc {vdd_dig} pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig})
-Vboost boost_drive 0 dc 0 pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig} {t_release} {vdd_dig} {t_release + edge} 0)
+
+* Read-mode pulls. The op below sets them to 1 ohm, over the sequencer's outputs,
+* to hold en high and boost low, and the tran opens them again.
+Vread_en read_en 0 {vdd_dig}
+Rread_en read_en en 1e12
+Rread_boost boost 0 1e12
 
 Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 
 * Step pacing. ngspice takes one tmax for the whole run, so tmax is the coarse
 * limit of the quiet window. These pulses put an edge every 2 ns from the enable
 * to 0.5 us past the release, and over the tone, where the steps stay near 1 ns.
-* At the coarse limit the boost-mode settling shows a step-to-step ringing of the
-* trapezoidal rule, about 1.5 mV at the output.
 .param pace = 2n
 Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} 320)
 Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace} {pace} {pace} {4 * pace} 260)
 Rpace pace 0 1k
+
+* KLU factors the matrix with the sequencer's cells about five times faster than
+* the default solver, and the deck runs no .noise, which KLU breaks. Gear
+* integration, because with the trapezoidal rule and steps of 1 to 2 ns the
+* flip-flops' internal nodes ring and the hold counter skipped counts at tt.
+.option klu method=gear
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* read-mode operating point (DC values: en high, boost low)
+* read-mode operating point
+alter rread_en = 1
+alter rread_boost = 1
 op
 let out_read = v(outp) - v(outn)
-wrdata wake_read.dat out_read
+let en_read = v(en)
+let boost_read = v(boost)
+wrdata wake_read.dat en_read boost_read out_read
+alter rread_en = 1e12
+alter rread_boost = 1e12
 
-save outp outn wake_request boost_drive elem_p elem_sig
+save outp outn wake_request en boost clk elem_p elem_sig
 tran 1n 157u 0 15n
 let out = v(outp) - v(outn)
 let wake = v(wake_request)
-let boost = v(boost_drive)
+let en = v(en)
+let boost = v(boost)
+let clock = v(clk)
 let sig = v(elem_p) - v(elem_sig)
-wrdata wake_tran.dat out wake boost sig
+wrdata wake_tran.dat out wake en boost clock sig
 .endc
 .end

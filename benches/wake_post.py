@@ -3,7 +3,8 @@
 import os
 import sys
 
-from measure import MeasureError, read_columns, read_value, release_error, tone_gain_db, wake_events, wake_time
+from measure import (MeasureError, read_columns, read_op, release_error, sequencer_edges, tone_gain_db, wake_events,
+                     wake_time)
 
 # output window around the read-mode value
 WINDOW = 5e-3
@@ -11,15 +12,30 @@ WINDOW = 5e-3
 RELEASE_SPAN = 200e-9
 # the tone is fitted from this long after it starts
 TONE_SETTLE = 1e-6
+# logic levels that the read-mode pulls must give: en at vdd_dig (1.6 V or more), boost at vss
+EN_HIGH = 1.4
+BOOST_LOW = 0.1
+# boost is held for hold_cycles = 100 periods of the 50 MHz clock
+BOOST_HOLD = 100 * 20e-9
+HOLD_TOLERANCE = 2e-9
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        out_read = read_value(os.path.join(folder, "wake_read.dat"))
-        wave = read_columns(os.path.join(folder, "wake_tran.dat"), ["out", "wake", "boost", "sig"])
+        read = read_op(os.path.join(folder, "wake_read.dat"), ["en_read", "boost_read", "out_read"])
+        if read["en_read"] < EN_HIGH or abs(read["boost_read"]) > BOOST_LOW:
+            raise MeasureError(f"the read-mode op has en at {read['en_read']:.3g} V and boost at "
+                               f"{read['boost_read']:.3g} V")
+        out_read = read["out_read"]
+        wave = read_columns(os.path.join(folder, "wake_tran.dat"), ["out", "wake", "en", "boost", "sig"])
         time = wave["time"]
         signals = (wave["out"], wave["wake"], wave["boost"], wave["sig"])
+
+        t_enable, t_boost, t_release = sequencer_edges(time, wave["en"], wave["boost"])
+        if abs(t_release - t_boost - BOOST_HOLD) > HOLD_TOLERANCE:
+            raise MeasureError(f"boost was held {(t_release - t_boost) * 1e6:.4g} us, not the "
+                               f"{BOOST_HOLD * 1e6:.4g} us of hold_cycles = 100")
 
         wake_s, reason = wake_time(time, *signals, out_read, WINDOW)
         release_mv = release_error(time, *signals, out_read, RELEASE_SPAN) * 1e3
@@ -29,6 +45,9 @@ def main():
         print(f"wake measure failed: {error}")
         return 1
 
+    print(f"t_en_rise_us = {t_enable * 1e6:.5g}")
+    print(f"t_boost_rise_us = {t_boost * 1e6:.5g}")
+    print(f"t_boost_fall_us = {t_release * 1e6:.5g}")
     print(f"out_read_mv = {out_read * 1e3:.4g}")
     if wake_s is None:
         print(f"t_wake_us has no value: {reason}")

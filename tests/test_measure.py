@@ -8,14 +8,14 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 
-from measure import (MeasureError, phase_margin, read_columns, read_value, release_error,  # noqa: E402
-                     tone_gain_db, wake_time)
+from measure import (MeasureError, phase_margin, read_columns, read_op, read_value,  # noqa: E402
+                     release_error, sequencer_edges, tone_gain_db, wake_time)
 
 CASES = os.path.join(HERE, "cases")
 WINDOW = 5e-3
 
 # bench timing of the wake deck, with a short quiet window and the bench's own
-T_REQUEST, T_ENABLE, T_RELEASE, T_TONE, T_END = 0.2e-6, 0.24e-6, 2.24e-6, 5e-6, 7e-6
+T_REQUEST, T_ENABLE, T_RELEASE, T_TONE, T_END = 0.2e-6, 0.25e-6, 2.25e-6, 5e-6, 7e-6
 T_TONE_BENCH, T_END_BENCH = 155e-6, 157e-6
 
 
@@ -109,6 +109,41 @@ def test_wake_time_fails_without_release_or_tone():
         wake_time(time, out_nan, wake, boost, sig, out_read, WINDOW)
 
 
+def ramp(time, start, level, edge=200e-12):
+    return level * np.clip((time - start) / edge, 0, 1)
+
+
+def test_sequencer_edges_at_half_swing():
+    time = np.arange(0, 3e-6, 50e-12)
+    en = ramp(time, 0.25e-6, 1.6)
+    boost = ramp(time, 0.252e-6, 1.6) - ramp(time, 2.25e-6, 1.6)
+    t_enable, t_boost, t_release = sequencer_edges(time, en, boost)
+    assert t_enable == pytest.approx(0.25e-6 + 100e-12, abs=1e-12)
+    assert t_boost == pytest.approx(0.252e-6 + 100e-12, abs=1e-12)
+    assert t_release == pytest.approx(2.25e-6 + 100e-12, abs=1e-12)
+
+
+def test_sequencer_edges_keep_en_and_boost_apart():
+    time = np.arange(0, 3e-6, 50e-12)
+    en = ramp(time, 0.31e-6, 1.95)
+    boost = ramp(time, 0.25e-6, 1.95) - ramp(time, 1.25e-6, 1.95)
+    t_enable, t_boost, t_release = sequencer_edges(time, en, boost)
+    assert t_enable == pytest.approx(0.31e-6 + 100e-12, abs=1e-12)
+    assert t_boost == pytest.approx(0.25e-6 + 100e-12, abs=1e-12)
+    assert t_release == pytest.approx(1.25e-6 + 100e-12, abs=1e-12)
+
+
+def test_sequencer_edges_fail_without_edges():
+    time = np.arange(0, 3e-6, 50e-12)
+    en = ramp(time, 0.25e-6, 1.8)
+    with pytest.raises(MeasureError):
+        sequencer_edges(time, en, ramp(time, 0.25e-6, 1.8))
+    with pytest.raises(MeasureError):
+        sequencer_edges(time, 0 * time, en - ramp(time, 2.25e-6, 1.8))
+    with pytest.raises(MeasureError):
+        sequencer_edges(time, en[:-1], en)
+
+
 def test_tone_gain_with_offset_and_drift():
     time = np.arange(0, 1e-6, 0.5e-9)
     sig = 0.5e-3 * np.sin(2 * math.pi * 10e6 * time + 0.3)
@@ -184,6 +219,24 @@ def test_read_columns():
 def test_read_columns_fails_on_garbled_input(name):
     with pytest.raises(MeasureError):
         read_columns(os.path.join(CASES, name), ["out", "wake", "boost", "sig"])
+
+
+def test_read_op_by_name():
+    values = read_op(os.path.join(CASES, "op_read_mode.dat"), ["out_read", "en_read", "boost_read"])
+    assert values == {"out_read": pytest.approx(2.2e-4), "en_read": pytest.approx(1.95),
+                      "boost_read": pytest.approx(1.4e-6)}
+    assert read_op(os.path.join(CASES, "op_value.dat"), ["out_read"])["out_read"] == pytest.approx(-1.234e-3)
+
+
+@pytest.mark.parametrize("name", ["op_garbled.dat", "wrdata_good.dat", "missing.dat"])
+def test_read_op_fails_on_garbled_input(name):
+    with pytest.raises(MeasureError):
+        read_op(os.path.join(CASES, name), ["out_read"])
+
+
+def test_read_op_fails_on_a_missing_name():
+    with pytest.raises(MeasureError, match="boost_read"):
+        read_op(os.path.join(CASES, "op_value.dat"), ["out_read", "boost_read"])
 
 
 def test_read_value_fails_on_garbled_input():

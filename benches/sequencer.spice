@@ -1,0 +1,17 @@
+* Hoist bench sequencer: the wake sequencer on vccd, driving the channel's en and boost
+* A deck that includes it after fixture.spice drives wake_request, leaves en_drive and
+* boost_drive open, so that the fixture's two resistors carry no current, and sets
+* clock_pulses (0 runs the clock to the end of the tran).
+
+* 50 MHz clock, rising edges at 10 ns + k * 20 ns
+Vclock clock_drive 0 pulse(0 {vdd_dig} 10n 200p 200p 9.8n 20n {clock_pulses})
+Rclock clock_drive clk 1k
+
+* power-on reset, released at 0.1 us between two clock edges
+Vreset reset_drive 0 pwl(0 0 0.1u 0 0.1002u {vdd_dig})
+Rreset reset_drive rst_n 1k
+
+Rwake wake_request wake 1k
+
+* hold_cycles = 100 (binary 0110 0100) tied at the pins, highest bit first
+xsequencer vccd vss clk rst_n wake vss vccd vccd vss vss vccd vss vss en boost ready wake_sequencer

@@ -1,0 +1,91 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import wake_post  # noqa: E402
+
+T_REQUEST, T_ENABLE, T_RELEASE, T_TONE, T_END = 0.2e-6, 0.2509e-6, 2.2505e-6, 5e-6, 7e-6
+EDGE = 200e-12
+
+
+def ramp(time, start, level=1.8):
+    return level * np.clip((time - start) / EDGE, 0, 1)
+
+
+def write_run(folder, release=T_RELEASE, en_read=1.8, boost_read=1e-6, out_read=0.2e-3, settle=3e-3):
+    time = np.arange(0, T_END, 0.5e-9)
+    wake = ramp(time, T_REQUEST)
+    en = ramp(time, T_ENABLE)
+    boost = ramp(time, T_ENABLE) - ramp(time, release)
+    sig = np.where(time >= T_TONE, 0.5e-3 * np.sin(2 * math.pi * 10e6 * (time - T_TONE)), 0.0)
+    error = np.where(time < release, 0.0, settle * np.exp(-(time - release) / 0.3e-6))
+    out = out_read + error + 30 * sig
+
+    with open(folder / "wake_tran.dat", "w") as handle:
+        handle.write(" time out wake en boost clock sig\n")
+        for row in zip(time, out, wake, en, boost, 0 * time, sig):
+            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+    with open(folder / "wake_read.dat", "w") as handle:
+        handle.write(" vdd_supply en_read boost_read out_read\n")
+        handle.write(f" 3.3 {en_read:.10e} {boost_read:.10e} {out_read:.10e}\n")
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name] = float(value)
+    return found
+
+
+def run(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = wake_post.main()
+    return code, capsys.readouterr().out
+
+
+def test_figures_of_a_known_run(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    code, output = run(tmp_path, monkeypatch, capsys)
+    assert code == 0, output
+    values = figures(output)
+    assert values["t_en_rise_us"] == pytest.approx((T_ENABLE + EDGE / 2) * 1e6, abs=5e-4)
+    assert values["t_boost_fall_us"] == pytest.approx((T_RELEASE + EDGE / 2) * 1e6, abs=5e-4)
+    assert values["release_error_mv"] == pytest.approx(3.0, rel=0.02)
+    assert values["t_wake_us"] == pytest.approx((T_RELEASE - T_REQUEST) * 1e6, abs=0.01)
+    assert values["read_gain_db"] == pytest.approx(20 * math.log10(30), abs=0.05)
+
+
+def test_early_release_fails(tmp_path, monkeypatch, capsys):
+    # 84 clock periods in place of 100, as a hold counter that skips counts gives
+    write_run(tmp_path, release=T_ENABLE + 84 * 20e-9)
+    code, output = run(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert "held" in output
+
+
+def test_read_mode_op_with_boost_high_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, boost_read=1.8)
+    code, output = run(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert "read-mode op" in output
+
+
+def test_read_mode_op_with_en_low_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, en_read=0.2)
+    code, _ = run(tmp_path, monkeypatch, capsys)
+    assert code == 1
+
+
+def test_missing_waveform_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    os.remove(tmp_path / "wake_tran.dat")
+    code, _ = run(tmp_path, monkeypatch, capsys)
+    assert code == 1
