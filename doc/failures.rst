@@ -365,3 +365,32 @@ Held run that never woke up (model bench, boost polarity fault, tt)
    was held, so the output sat at zero, inside 5 mV of the boost-mode value,
    and the settling measure stopped the bench. A held run with no excursion
    now has no settling value, and the wake comparison still runs.
+
+Sequencer in the benches
+------------------------
+
+Sequencer outputs without drivers (make sequencer, Yosys)
+   ABC ran before Yosys knew the kit's cells, so the dfrtp_1 instances that
+   dfflibmap had placed had no output directions, and ``check`` found bias_en,
+   boost and ready undriven. The script now reads the typical Liberty with
+   ``read_liberty -lib`` before the RTL, and ends with ``check -assert``.
+
+Hold counter skipped counts at tt (wake bench, tt, extracted)
+   boost never fell in the first tt run, and a run of the sequencer alone
+   released it at 1.93 us instead of 2.25 us. The count went from 97 to 66,
+   then from 57 to 58 and so on every eight cycles, while fast_hot counted
+   correctly. With the trapezoidal rule and steps of 1 to 2 ns, the
+   flip-flops' outputs rang from step to step by up to 0.17 V after each
+   edge, and the counter's next state was taken wrongly. The same run with a 0.2 ns step
+   limit or with Gear integration counted all 100 cycles. The wake and power
+   decks now use Gear, and the wake post-processing fails a run whose boost
+   is not held for 100 clock periods.
+
+Wake run thirteen times slower with the sequencer (wake bench, fast_hot, schematic)
+   The sequencer adds 764 transistors to the channel's 188, and every Newton
+   iteration loads them all. A wake run went from 40 s to 525 s with the clock
+   stopped after ready, and each 10 us of quiet window with the clock running
+   cost another 460 to 620 s (tt and fast_hot, schematic and extracted core),
+   which for the 152 us window would be over two hours a run. The deck stops
+   the clock seven cycles after ready and uses KLU, which cut the factoring
+   time about five times.

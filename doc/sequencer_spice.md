@@ -1,0 +1,57 @@
+# The sequencer at transistor level
+
+The wake and power benches run the wake sequencer as the kit's standard cells, so en and boost reach the channel from real flip-flops, and the power-down current includes the sequencer's clock. `make sequencer` synthesises rtl/wake_sequencer.sv with Yosys onto sky130_fd_sc_hd (typical Liberty, the latch mapped through the flow's cells_latch_hd.v, no lpflow or probe cells) and writes build/sequencer/wake_sequencer.spice with `tools/yosys_spice.py`. The generator reads Yosys's JSON and takes each cell's pin order from the kit's sky130_fd_sc_hd.spice. Nothing it builds is committed, and `make signoff` builds it first.
+
+The netlist holds 70 cells and 764 transistors: 13 dfrtp_1, the clock-gate latch (dlxtn_1) and its and2_0, and 55 gates of logic. Its ports come in this order:
+
+| Port | Direction | Connection in the benches |
+|---|---|---|
+| vccd | supply | vccd, with VPWR and VPB of every cell |
+| vss | ground | vss, with VGND and VNB of every cell |
+| clk | input | 50 MHz, rising edges at 10 ns + k * 20 ns, through 1 kohm |
+| rst_n | input | bench power-on reset, released at 0.1 us, through 1 kohm |
+| wake | input | the wake request, through 1 kohm |
+| hold_cycles_7 to hold_cycles_0 | input | 100 (0110 0100), tied at the pins |
+| bias_en | output | the channel's en |
+| boost | output | the channel's boost |
+| ready | output | open |
+
+signoff takes the cell from its `[[cell]]` entry in signoff/hoist.toml, whose `schematic` is the built file. It finds every sky130_fd_sc_hd cell under it in the kit's SPICE and simulates them with the corner's device models, as it does for our own cells. benches/sequencer.spice places the sequencer with its clock, reset and pins. The wake and power decks include the fixture as the other benches do, but drive neither en_drive nor boost_drive, so the fixture's 1 kohm resistors to en and boost carry no current and the sequencer's outputs drive the channel's pins directly.
+
+## Timing
+
+The wake request rises at 0.2 us. The synchroniser takes it at the 0.21 and 0.23 us edges, bias_en and boost rise at the 0.25 us edge, and boost falls 100 cycles later at the 2.25 us edge. The wake bench prints the edges at half swing, and its post-processing fails a run whose boost is not held for 100 clock periods within 2 ns.
+
+| Corner (wake bench, extracted core) | en up, us | boost up, us | boost down, us | t_wake_us | release_error_mv |
+|---|---|---|---|---|---|
+| tt | 0.2508 | 0.2506 | 2.2506 | 2.051 | 1.007 |
+| slow_hot | 0.2512 | 0.2509 | 2.2510 | 2.051 | 1.648 |
+| fast_hot | 0.2509 | 0.2506 | 2.2505 | 2.050 | 1.528 |
+
+t_wake is still taken from the wake request, so it is now 2.05 us, the hold of 2.0 us plus the 50 ns of synchroniser.
+
+## Clock stopped after ready
+
+The wake bench stops the clock after 120 pulses, seven cycles after ready, and holds it low from 2.4 us to the end of the run. Every running clock edge switches the synchroniser, the latch and the 11 gated flip-flops, and ngspice needs about 160 Newton iterations for each clock period, each of which loads all 952 transistors of the sequencer and the channel. The cost was measured with copies of the wake deck that end 10 us after the release, once with the clock stopped as in the deck and once with it running to the end (CPU seconds, one thread):
+
+| Corner and netlist | Clock stopped | Clock running | Per 10 us of clocked quiet window | For 150 us |
+|---|---|---|---|---|
+| tt, extracted core | 290 | 828 | 538 | 8070 |
+| tt, schematic | 274 | 736 | 462 | 6930 |
+| fast_hot, extracted core | 315 | 938 | 623 | 9350 |
+| fast_hot, schematic | 295 | 910 | 616 | 9230 |
+
+A whole wake run with the clock stopped takes about 580 s (tt, slow_hot and fast_hot, extracted core) and 525 s (fast_hot, schematic), so a running clock would make it about fifteen times longer. Over the clocked 10 us the output differed from the stopped-clock run by at most 6 uV (fast_hot) and 3 uV (tt), so the read-mode switching of the flip-flops, whose current returns through the shared vss, hardly reaches the output. The full quiet window and the tone are still not simulated with the clock running. The stopped clock is a bench choice, and the sequencer itself is unchanged. The power bench keeps its clock running throughout.
+
+## Numerics
+
+Both decks use `.option klu method=gear`. KLU factors the larger matrix about five times faster than the default solver, and neither deck runs .noise, which KLU breaks. Gear integration is needed because with the trapezoidal rule at steps of 1 to 2 ns the flip-flops' nodes ring from step to step, and the hold counter skipped counts at tt (see the design failures). Gear changed the channel's figures very little. On the wake bench at fast_hot with the schematic netlist, release_error was 1.524 mV with the trapezoidal rule and 1.496 mV with Gear, and read_gain_db was 28.94 dB in both.
+
+## Power-down current
+
+| Corner (power bench, extracted core) | i_pd_ua | vccd share, uA | p_active_mw |
+|---|---|---|---|
+| fast_hot | 1.567 | 1.507 | 65.91 |
+| tt | 1.067 | 1.067 | 56.49 |
+
+The power bench runs the shared timing 2 us later: the wake request rises at 2.2 us, bias_en and boost at the 2.25 us edge, and boost falls at 4.25 us. Power-down current is the average from 1 to 2 us, 50 clock periods after the reset, and active power the average from 5.5 to 6 us. The vccd current is the sequencer's, since the level shifters draw none in either state. At fast_hot it is 1.5 uA against the 5 uA budget, because only the two synchroniser flip-flops, the latch and the gate see the clock while wake is low. In read mode, with all 13 flip-flops clocked, vccd draws about 10 uA at fast_hot.
