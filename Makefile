@@ -67,9 +67,9 @@ test:
 sim: sequencer
 	signoff sim signoff/hoist.toml $(BENCH) --corner $(CORNER)
 
-# the wake bench with its ten mismatch samples at tt
-wake-mismatch: sequencer
-	signoff sim signoff/hoist.toml wake --corner tt
+# the pulsed wake bench with its ten mismatch samples at tt
+wake-mismatch:
+	signoff sim signoff/hoist.toml wake_pulsed --corner tt
 
 # the sequencer's Icarus benches, and its ORFS flow with sign-off timing
 logic:

@@ -1,0 +1,55 @@
+Hoist pulsed wake bench: the wake bench with en and boost from bench pulses timed as the sequencer's
+.include ../netlist/hoist_channel.spice
+.include fixture.spice
+
+xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel
+
+* The wake request at 0.2 us, en and boost at the sequencer's 0.25 us clock edge,
+* and boost released at its 2.25 us edge (hold_cycles = 100).
+.param t_request = 0.2u
+.param t_enable = 0.25u
+.param t_release = 2.25u
+.param edge = 200p
+
+* The quiet window runs 152 us past the release, five times the slowest read-mode
+* time constant, and the tone follows for 2 us, to the end of the tran below.
+.param t_tone = 155u
+
+Vwake wake_request 0 pwl(0 0 {t_request} 0 {t_request + edge} {vdd_dig})
+Ven en_drive 0 dc {vdd_dig} pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig})
+Vboost boost_drive 0 dc 0 pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig} {t_release} {vdd_dig} {t_release + edge} 0)
+
+Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
+
+* Step pacing. ngspice takes one tmax for the whole run, so tmax is the coarse
+* limit of the quiet window. These pulses put an edge every 2 ns from the enable
+* to 0.5 us past the release, and over the tone, where the steps stay near 1 ns.
+* At the coarse limit the boost-mode settling shows a step-to-step ringing of the
+* trapezoidal rule, about 1.5 mV at the output.
+.param pace = 2n
+Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} 320)
+Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace} {pace} {pace} {4 * pace} 260)
+Rpace pace 0 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* read-mode operating point (DC values: en high, boost low)
+op
+let out_read = v(outp) - v(outn)
+let en_read = v(en)
+let boost_read = v(boost)
+wrdata wake_read.dat en_read boost_read out_read
+
+save outp outn wake_request en boost elem_p elem_sig
+tran 1n 157u 0 15n
+let out = v(outp) - v(outn)
+let wake = v(wake_request)
+let en = v(en)
+let boost = v(boost)
+let sig = v(elem_p) - v(elem_sig)
+wrdata wake_tran.dat out wake en boost sig
+.endc
+.end

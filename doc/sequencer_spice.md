@@ -55,3 +55,7 @@ Both decks use `.option klu method=gear`. KLU factors the larger matrix about fi
 | tt | 1.067 | 1.067 | 56.49 |
 
 The power bench runs the shared timing 2 us later: the wake request rises at 2.2 us, bias_en and boost at the 2.25 us edge, and boost falls at 4.25 us. Power-down current is the average from 1 to 2 us, 50 clock periods after the reset, and active power the average from 5.5 to 6 us. The vccd current is the sequencer's, since the level shifters draw none in either state. At fast_hot it is 1.5 uA against the 5 uA budget, because only the two synchroniser flip-flops, the latch and the gate see the clock while wake is low. In read mode, with all 13 flip-flops clocked, vccd draws about 10 uA at fast_hot.
+
+## Mismatch samples and CI time
+
+The wake_mismatch row runs its 50 samples (10 at each corner) on the pulsed wake bench, benches/wake_pulsed.sp, which is the wake bench with en and boost from bench pulses through 1 kohm at 0.25 and 2.25 us, the sequencer's own edges. Its quiet window, tone and post-processing are those of the wake bench. A run takes about 90 s (tt, extracted core), where the wake bench with the sequencer takes about 580 s, and 55 runs of the latter would need about 32,000 CPU seconds, over an hour on 8 cores. The wake bench with the sequencer keeps the nominal rows at every corner (wake, release_error, read, read_typical and wake_1us). Against the bench pulses of before, CI gains about 2,500 CPU seconds for those five runs and about 900 for the two power runs, some 7 minutes on 8 cores. At tt on the extracted core the two benches agree within 0.06 mV of release_error (1.007 mV with the sequencer, 1.063 mV with pulses), with t_wake_us 2.051 and 2.05 and read_gain_db 31.45 in both.
