@@ -32,7 +32,7 @@ t_wake is still taken from the wake request, so it is now 2.05 us, the hold of 2
 
 ## Clock stopped after ready
 
-The wake bench stops the clock after 120 pulses, seven cycles after ready, and holds it low from 2.4 us to the end of the run. Every running clock edge switches the synchroniser, the latch and the 11 gated flip-flops, and ngspice needs about 160 Newton iterations for each clock period, each of which loads all 952 transistors of the sequencer and the channel. The cost was measured with copies of the wake deck that end 10 us after the release, once with the clock stopped as in the deck and once with it running to the end (CPU seconds, one thread):
+The wake bench stops the clock after 120 pulses, seven cycles after ready, and holds it low from 2.4 us to the end of the run. Every running clock edge switches the synchroniser, the latch and the 11 gated flip-flops, and ngspice needs about 160 Newton iterations for each clock period, each of which loads all of the about 950 transistors of the sequencer and the channel. The cost was measured with copies of the wake deck that end 10 us after the release, once with the clock stopped as in the deck and once with it running to the end (CPU seconds, one thread):
 
 | Corner and netlist | Clock stopped | Clock running | Per 10 us of clocked quiet window | For 150 us |
 |---|---|---|---|---|
@@ -58,4 +58,4 @@ The power bench runs the shared timing 2 us later: the wake request rises at 2.2
 
 ## Mismatch samples and CI time
 
-The wake_mismatch row runs its 50 samples (10 at each corner) on the pulsed wake bench, benches/wake_pulsed.sp, which is the wake bench with en and boost from bench pulses through 1 kohm at 0.25 and 2.25 us, the sequencer's own edges. Its quiet window, tone and post-processing are those of the wake bench. A run takes about 90 s (tt, extracted core), where the wake bench with the sequencer takes about 580 s, and 55 runs of the latter would need about 32,000 CPU seconds, over an hour on 8 cores. The wake bench with the sequencer keeps the nominal rows at every corner (wake, release_error, read, read_typical and wake_1us). Against the bench pulses of before, CI gains about 2,500 CPU seconds for those five runs and about 900 for the two power runs, some 7 minutes on 8 cores. At tt on the extracted core the two benches agree within 0.06 mV of release_error (1.007 mV with the sequencer, 1.063 mV with pulses), with t_wake_us 2.051 and 2.05 and read_gain_db 31.45 in both.
+The wake_mismatch row runs its 50 samples (10 at each corner) on the pulsed wake bench, benches/wake_pulsed.sp, which is the wake bench with en and boost from bench pulses through 1 kohm at 0.25 and 2.25 us, the sequencer's own edges. Its quiet window, tone and post-processing are those of the wake bench. A run takes about 90 s (tt, extracted core), where the wake bench with the sequencer takes about 580 s, and 55 runs of the latter would need about 32,000 CPU seconds, over an hour on 8 cores. The wake bench with the sequencer keeps the nominal rows at every corner (wake, release_error, read, read_typical and wake_1us). Against the bench pulses of before, CI gains about 2,500 CPU seconds for those five runs and about 900 for the two power runs, some 7 minutes on 8 cores. At tt on the extracted core the two benches agree within 0.06 mV of release_error (1.007 mV with the sequencer, 1.063 mV with pulses), with t_wake_us 2.051 and 2.05 and read_gain_db 31.45 in both. The ten fast_hot samples of the pulsed bench (extracted core) took 542 CPU seconds in all, and each gave t_wake_us = 2.05 with release_error from 0.96 to 2.07 mV.
