@@ -53,11 +53,17 @@ build/sequencer/wake_sequencer.json: rtl/wake_sequencer.sv
 build/sequencer/wake_sequencer.spice: build/sequencer/wake_sequencer.json tools/yosys_spice.py
 	$(PYTHON) tools/yosys_spice.py --top wake_sequencer $< $(CELL_SPICE) $@
 
-# every configuration, whole; signoff's last line is the verdict
+# Every configuration, whole, all at once, because the drawn core's configuration
+# runs mostly on one core; each log follows when all are done, and signoff's last
+# line in each is its verdict.
 signoff: layout sequencer
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		cat build/$$(basename $$config .toml).signoff.log; \
 	done; exit $$status
 
 test:

@@ -31,6 +31,9 @@ Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} 320)
 Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace} {pace} {pace} {4 * pace} 260)
 Rpace pace 0 1k
 
+* KLU, as in the wake bench; the deck runs no .noise, which KLU breaks
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -23,7 +23,7 @@ covers it. Rows are those of ``signoff/hoist.toml`` and the limits it includes.
      - Both g0 values come from one undegenerated OTA whose currents are all
        scaled together, in weak inversion in both modes.
      - Rows ``release_step`` (30 samples at tt) and ``wake_mismatch`` (the
-       wake bench under 10 samples at tt, also ``make wake-mismatch``).
+       pulsed wake bench under 10 samples at every corner).
    * - R2
      - tt, worst of 30 samples: read-mode offset, body effect and R_L
        mismatch take CMRR to about 33 dB.
@@ -37,8 +37,9 @@ covers it. Rows are those of ``signoff/hoist.toml`` and the limits it includes.
      - high
      - Boost g0 of at least 600 uS with at least 40 uA of tail, and
        hold_cycles = 100.
-     - Row ``wake`` at every corner, and row ``model_wake`` once the model is
-       built.
+     - Row ``wake`` at every corner with the sequencer on transistors, rows
+       ``model_wake`` and ``model_settle`` (the model bench), and the
+       model's fewest hold cycles at each corner (78 to 94, against 100).
    * - R4
      - slow_hot and fast_hot: the 20 kohm load and low poly resistance put the
        channel at 25.9 to 27.6 dB.
@@ -50,8 +51,8 @@ covers it. Rows are those of ``signoff/hoist.toml`` and the limits it includes.
        power-down.
      - high
      - Every flip-flop but the synchroniser is clock-gated while wake is low.
-     - Row ``current_pd`` once the power bench runs the clocked sequencer.
-       The sequencer is not built yet and stands in the pending list.
+     - Row ``current_pd`` with the clocked sequencer on transistors in the
+       power bench (1.57 uA at fast_hot, 1.51 uA of it from vccd).
    * - R6
      - Any corner in power-down: an ideal 20 uA reference into an open pin
        charges it toward 200 V.
@@ -74,7 +75,11 @@ covers it. Rows are those of ``signoff/hoist.toml`` and the limits it includes.
      - The wake bench takes a 15 ns step limit over its quiet window and
        fine steps only over the boost phase, the release and the tone
        (43 s of CPU a run at tt, 46 s at fast_hot).
-     - CI wall time, recorded with each change.
+     - CI wall time, recorded with each change. The wake bench with the
+       sequencer takes about 580 s of CPU a run even with its clock stopped
+       after ready, so the 50 mismatch samples run on a pulsed copy of it.
+       The model's own wake run keeps the wake bench's 152 us window, as
+       finding L1 requires, rather than stopping at 4 us.
    * - S1
      - Gain and the upper band edge are held to the schematic only. At
        slow_hot, 5 ohm of drawn source wiring per side takes the input loop
