@@ -56,7 +56,7 @@ The datasheet holds the full table. In short, from `signoff run signoff/hoist.to
 | flow_violations, slack_slow_ns, slack_fast_ns (flow) | 0, at least 0, at least 0 | | 0, 1.089, 0.152 |
 | wake_1us (wake), us, stretch | at most 1 | **2.051** | **2.051** |
 
-signoff/hoist.toml ends SIGNOFF PASS, with all three of its planted faults caught: a swapped servo sense pair (stab bench), a boost polarity slip at the channel top (model bench, wake_error_pct 65% at tt on a copy) and a boost released one cycle late (logic bench). signoff/input_stage.toml ends SIGNOFF OPEN, with zero DRC errors, an LVS match and its miswired-unit fault caught by LVS. Its one row, noise_10meg, is met at every corner but stays open because signoff holds it to layouts of every cell of its bench, and only the core is drawn. The missed stretch row and that open row stand in signoff/pending.
+signoff/hoist.toml ends SIGNOFF PASS, with all three of its planted faults caught: a swapped servo sense pair (stab bench), a boost polarity slip at the channel top (model bench, wake_error_pct 57 to 70% over the corners) and a boost released one cycle late (logic bench). signoff/input_stage.toml ends SIGNOFF OPEN, with zero DRC errors, an LVS match and its miswired-unit fault caught by LVS. Its one row, noise_10meg, is met at every corner but stays open because signoff holds it to layouts of every cell of its bench, and only the core is drawn. The missed stretch row and that open row stand in signoff/pending.
 
 ### The sequencer in the channel benches
 
@@ -66,7 +66,7 @@ The wake bench stops the clock seven cycles after ready and holds it low for the
 
 ### CI time
 
-.ci/run runs both configurations at once. Before that, with one configuration after the other, a whole run in a fresh clone took 25 min 26 s on 8 cores (8,408 s of CPU). The wake bench with the sequencer (five runs of about 580 s), the pulsed wake samples (50 runs) and the 150 CMRR samples take most of it.
+.ci/run runs both configurations at once. A whole run in a fresh clone took 21 min 55 s on 8 cores (8,612 s of CPU), against 25 min 26 s with one configuration after the other, so it misses the 20 minutes aimed at and stands in signoff/pending. The wake bench with the sequencer (five runs of about 580 s), the pulsed wake samples (50 runs) and the 150 CMRR samples take most of it.
 
 ## Use
 
