@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff layout sequencer test sim wake-mismatch logic flow plots pending clean
+.PHONY: all signoff layout sequencer test sim wake-mismatch logic flow crossed plots pending clean
 
 all: signoff
 
@@ -83,6 +83,22 @@ logic:
 
 flow:
 	$(PYTHON) flow/run.py
+
+# Crossings of the specification's ranges outside the locked corners (corners/crossed.toml),
+# run once and recorded in doc/crossed_corners.md; CI does not run them. Each block's shortest
+# bench at every crossing, CMRR and the pulsed wake under mismatch where they are thinnest, the
+# wake with the sequencer on transistors where the logic and level shifters are slowest, and
+# the routed sequencer's timing at two more Liberty corners.
+CROSSED := fast_hot_low_supply,fast_hot_low_supply_high_res,fast_cold_low_supply,slow_cold_high_supply,slow_cold_fast_passives,slow_hot_slow_passives,fast_hot_slow_passives,sf_cold,sf_hot,fs_hot,fs_cold
+CORES := $(shell nproc)
+
+crossed: sequencer
+	@mkdir -p build/crossed
+	signoff sim corners/crossed.toml ac noise stab release power wake_pulsed --corner $(CROSSED) --samples 0 -j $(CORES) --out build/crossed/short | tee build/crossed/short.log
+	signoff sim corners/crossed.toml cmrr --corner tt,slow_cold,slow_hot,fast_hot,fast_cold,$(CROSSED) -j $(CORES) --out build/crossed/cmrr | tee build/crossed/cmrr.log
+	signoff sim corners/crossed.toml wake_pulsed --corner slow_hot_slow_passives,fs_hot -j $(CORES) --out build/crossed/wake_pulsed | tee build/crossed/wake_pulsed.log
+	signoff sim corners/crossed.toml wake --corner slow_hot_slow_passives,sf_cold,fast_hot_low_supply -j $(CORES) --out build/crossed/wake | tee build/crossed/wake.log
+	$(PYTHON) flow/run.py --crossed | tee build/crossed/flow.log
 
 # the datasheet's curves, after make signoff: gain and wake from its runs, noise on the schematic, and the drawn core
 plots: layout

@@ -11,6 +11,7 @@ behind a 1e12 H inductor) holds the input stage's outputs equal by moving g1,
 and every loop gain is taken about that regulated equilibrium.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -22,6 +23,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "netlist", "hoist_channel.spice")
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 SENSE_PINS = ("x", "y", "cm1", "cm2")
+
+# Convergence settings, tried in turn. A shunt of 1e12 ohm on every node moved the
+# read-mode loop gain at 1 Hz by under 1% and the margins by under 0.1 degree (tt,
+# slow_hot and fast_hot).
+OPTION_LADDER = ((), (".option rshunt=1e12",))
 STAGE_PINS = ("x", "y", "g1", "g2")
 
 
@@ -94,7 +100,8 @@ def broken_top(top_text, servo_ports, stage_ports):
     return "\n".join(lines) + "\n", driven, stage_nets, extra
 
 
-def deck(header_path, netlist_path, top, driven, stage_nets, extra, folder, logic_high):
+def deck(header_path, netlist_path, top, driven, stage_nets, extra, folder, mode, level, options=(), nodeset=None):
+    """The loop deck of one mode, or with nodeset None the seed deck that prints its operating point."""
     drive_node = {net: f"drive_{net}" for net in extra if not net.startswith("loop_")}
     nodes = [drive_node[net] if not net.startswith("loop_") else f"sense_{net[5:]}" for net in extra]
     lines = [
@@ -110,35 +117,79 @@ def deck(header_path, netlist_path, top, driven, stage_nets, extra, folder, logi
     ]
     for pin in SENSE_PINS:
         lines.append(f"Vinject_{pin} sense_{pin} {drive_node[driven[pin]]} dc 0 ac 0")
+    lines += options
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+    # seed: the channel with its own servo closed through the injection sources
+    if nodeset is None:
+        control += [f"alter vboost dc = {level}", "op", "print all"]
+        lines += [".control"] + control + [".endc", ".end"]
+        return "\n".join(lines) + "\n"
 
     # DC-only bench servo: g1 up pulls x down, so g1 - g2 follows +(x - y).
     # A gain of 1e3 leaves x - y near 0.2 mV and still converges.
     sx, sy, sg1, sg2 = (drive_node[stage_nets[pin]] for pin in STAGE_PINS)
     lines.append(f"Bhold hold_out 0 v = v({sg2}) + 1e3 * (v({sx}) - v({sy}))")
     lines.append(f"Lhold hold_out {sg1} 1e12")
+    lines += [f".nodeset v({node})={value:.9g}" for node, value in sorted(nodeset.items())]
 
+    # Each loop starts from a reset. Solved after an earlier analysis, the operating
+    # point failed every homotopy at ff, 3.0 V, 85 C and fell back to a transient one
+    # that had not settled, with g1 and g2 at 0.2 V and no loop left to measure.
     dx, dy = drive_node[driven["x"]], drive_node[driven["y"]]
     d1, d2 = drive_node[driven["cm1"]], drive_node[driven["cm2"]]
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for mode, level in (("read", "0"), ("boost", logic_high)):
-        control.append(f"alter vboost dc = {level}")
-
-        control += ["alter vinject_x acmag = 0.5", "alter vinject_x acphase = 0",
-                    "alter vinject_y acmag = 0.5", "alter vinject_y acphase = 180",
-                    "alter vinject_cm1 acmag = 0", "alter vinject_cm2 acmag = 0",
+    loops = (("servo", (0.5, 0.5, 0, 0), f"-(v({dx}) - v({dy})) / (v(sense_x) - v(sense_y))"),
+             ("cmfb", (0, 0, 1, 1), f"-(v({d1}) + v({d2})) / (v(sense_cm1) + v(sense_cm2))"))
+    for loop, magnitudes, gain in loops:
+        control += ["reset", f"alter vboost dc = {level}"]
+        for pin, magnitude in zip(SENSE_PINS, magnitudes):
+            control.append(f"alter vinject_{pin} acmag = {magnitude}")
+        control += ["alter vinject_y acphase = 180",
                     "ac dec 20 1 1G",
-                    f"let loop = -(v({dx}) - v({dy})) / (v(sense_x) - v(sense_y))",
+                    f"let loop = {gain}",
                     "let re = real(loop)", "let im = imag(loop)",
-                    f"wrdata {folder}/loop_servo_{mode}.dat re im"]
-
-        control += ["alter vinject_x acmag = 0", "alter vinject_y acmag = 0",
-                    "alter vinject_cm1 acmag = 1", "alter vinject_cm2 acmag = 1",
-                    "ac dec 20 1 1G",
-                    f"let loop = -(v({d1}) + v({d2})) / (v(sense_cm1) + v(sense_cm2))",
-                    "let re = real(loop)", "let im = imag(loop)",
-                    f"wrdata {folder}/loop_cmfb_{mode}.dat re im"]
+                    f"wrdata {folder}/loop_{loop}_{mode}.dat re im"]
     lines += [".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+NODE_VALUE = re.compile(r"(\S+) = (\S+)")
+
+
+def operating_point(text):
+    """Node voltages from an ngspice 'print all' after 'op', without branch currents."""
+    values = {}
+    for line in text.splitlines():
+        found = NODE_VALUE.fullmatch(line.strip())
+        if not found or "#" in found.group(1):
+            continue
+        try:
+            value = float(found.group(2))
+        except ValueError as error:
+            raise MeasureError(f"unreadable operating point line: {line!r}") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"operating point value is not finite: {line!r}")
+        values[found.group(1)] = value
+    if not values:
+        raise MeasureError("the seed run printed no operating point")
+    return values
+
+
+def simulate(folder, name, text):
+    """Run one deck; converged, fallback (an operating point from the transient fallback) or error."""
+    deck_path = os.path.join(folder, f"{name}.sp")
+    with open(deck_path, "w") as handle:
+        handle.write(text)
+    run = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if "Transient op started" in output:
+        return "fallback", output
+    if run.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+        print(f"stab: ngspice failed (exit {run.returncode}); see {name}.log")
+        return "error", output
+    return "converged", output
 
 
 def margin(path):
@@ -163,15 +214,37 @@ def main():
         print(f"stab: {error}")
         return 2
 
-    deck_path = os.path.join(folder, "stab.sp")
-    with open(deck_path, "w") as handle:
-        handle.write(deck(header_path, netlist_path, top, driven, stage_nets, extra, folder, logic_high))
-    run = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "stab.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.IGNORECASE | re.MULTILINE):
-        print(f"stab: ngspice failed (exit {run.returncode}); see stab.log")
-        return 1
+    # The read-mode operating point converges by source stepping alone, and which
+    # settings let it do so moves with the corner. Each mode is first solved without
+    # the bench servo, whose operating point always converged, and that solution is
+    # the nodeset of the loop runs. The first rung on which no operating point falls
+    # back to ngspice's transient one is used, because that fallback can stop before
+    # the read-mode bias has settled (g1 and g2 were left at 0.2 V) or fail.
+    for mode, level in (("read", "0"), ("boost", logic_high)):
+        for rung, options in enumerate(OPTION_LADDER):
+            status, text = simulate(folder, f"seed_{mode}{rung}",
+                                    deck(header_path, netlist_path, top, driven, stage_nets, extra, folder,
+                                         mode, level, options))
+            if status == "error":
+                return 1
+            if status == "fallback":
+                continue
+            try:
+                seed = operating_point(text)
+            except MeasureError as error:
+                print(f"stab: {error}")
+                return 1
+            status, _ = simulate(folder, f"stab_{mode}{rung}",
+                                 deck(header_path, netlist_path, top, driven, stage_nets, extra, folder,
+                                      mode, level, options, seed))
+            if status == "error":
+                return 1
+            if status == "converged":
+                print(f"stab: {mode} mode solved with {' '.join(options) or 'the default options'}")
+                break
+        else:
+            print(f"stab: in {mode} mode every rung fell back to ngspice's transient operating point; see the logs")
+            return 1
 
     figures = {}
     try:

@@ -46,6 +46,22 @@ Common mode turned into a differential current (channel, wake bench, tt)
    fell to 3.9 uA at tt. Worst CMRR under mismatch went from 40.07 to about
    48 dB, helped by larger R_L units.
 
+CMRR of 35.4 dB at a crossed corner (cmrr bench, ss, 3.0 V, 85 C, high poly resistance, extracted core)
+   Without mismatch, CMRR at 10 MHz was 35.4 dB at this crossing, which the
+   locked corners leave out (slow_cold is the same corner at 0 C). The element
+   midpoint follows the poly resistance (it is 40 uA through a replica
+   resistor), and so does every drop above inp. At 3.0 V (schematic core) the injection
+   source's cascode on the inp side had 0.38 V across it against a Vdsat of
+   0.50 V, while the inn side's, 0.2 V lower, had 0.53 V. The two sides'
+   output conductances (2.8 and 1.2 mS) turned a midpoint move into a
+   differential current. XM1 and XM2 now get 0.3 V of drain-source voltage
+   rather than 0.45 V, the top source's resistors drop 0.48 V rather than
+   0.6 V, and the midpoint is 0.05 V lower at tt. The crossing went to 41.7 dB worst
+   over 30 samples, and the worst locked corner under mismatch went from
+   41.2 dB (slow_cold) to 44.3 dB (slow_hot). Gain at the hot corners fell by
+   about 0.3 dB. The injection source is in the drawn core and was not
+   changed.
+
 Separate cascode gates cost 0.6 dB
    XM1 and XM2's output conductance no longer added to their source
    conductance. R_L went from 237 to 260 ohm.
@@ -256,6 +272,21 @@ Noise contributors read nan
    on) were nan because the kit gives them a negative noise power. The bench
    now sets sqrnoise for the 10 MHz run, so every contribution stays in V^2/Hz
    with its sign, and vn_10meg_nv takes the square root of the input noise.
+
+Stab bench lost the common-mode loop at a crossed corner (stab bench, ff, 3.0 V, 85 C)
+   The read-mode common-mode loop gain read 0.03 at every frequency. The four
+   loop analyses ran one after the other, and the operating point of the
+   second one failed every homotopy from the first one's solution. ngspice
+   then fell back to its transient operating point, which ended with g1 and
+   g2 at 0.2 V and nbias at -0.23 V, and the analysis ran about that. Each
+   loop now starts from a reset, but the fallback still came up at slow_hot
+   after the CMRR mend, and a shunt of 1e12 ohm on every node cured it there
+   and brought it to slow_cold. The channel without the bench's DC servo
+   always converged, so each mode is now solved that way first and its
+   operating point is the nodeset of the loop runs. All 32 stab runs (the
+   locked corners and the crossings, each also at 3.0 V) then converged in
+   both modes with the default options. A run whose operating point still falls back is
+   repeated with the shunt, and the bench fails if that falls back too.
 
 Input stage layout
 ------------------

@@ -1,5 +1,6 @@
 """Stock ORFS flow of the wake sequencer on sky130hd, then sign-off timing at the slow and fast corners."""
 
+import argparse
 import os
 import re
 import resource
@@ -20,6 +21,13 @@ LIBRARIES = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", 
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+}
+
+# crossings timed only by make crossed: slow cold, where a low supply can make cells
+# slower than hot, and fast hot
+CROSSED = {
+    "slow_cold": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+    "fast_hot": "sky130_fd_sc_hd__ff_100C_1v95.lib",
 }
 
 # power-down at the fast hot end of the logic supply
@@ -175,15 +183,16 @@ def run(command, log_path, environment=None):
     return read_text(log_path)
 
 
-def main():
+def main(crossed=False):
     start = time.monotonic()
+    corners = dict(CORNERS, **CROSSED) if crossed else CORNERS
     for tool in ("make", "yosys", "openroad", "klayout", "sta"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not installed")
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.path.isfile(os.path.join(flow_home, "Makefile")):
         raise FlowError("FLOW_HOME does not hold the ORFS flow")
-    for library in (*CORNERS.values(), IDLE_LIBRARY):
+    for library in (*corners.values(), IDLE_LIBRARY):
         if not os.path.isfile(os.path.join(LIBRARIES, library)):
             raise FlowError(f"no Liberty {library} under {LIBRARIES}")
 
@@ -209,7 +218,7 @@ def main():
 
     # sign-off timing, one corner loaded at a time
     slack = {}
-    for corner, library in CORNERS.items():
+    for corner, library in corners.items():
         environment = dict(os.environ,
                            STA_LIBERTY=os.path.join(LIBRARIES, library),
                            STA_NETLIST=os.path.join(results, "6_final.v"),
@@ -240,11 +249,16 @@ def main():
     print(f"violations = {routing + antennas}")
     print(f"slack_slow_ns = {slack['slow']:.3f}")
     print(f"slack_fast_ns = {slack['fast']:.3f}")
+    for corner in CROSSED if crossed else ():
+        print(f"slack_{corner}_ns = {slack[corner]:.3f}")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--crossed", action="store_true", help="also time the crossed Liberty corners")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(crossed=arguments.crossed)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,12 +11,12 @@ XMleg_top top_bias ibn_eb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=2 nf=22 ad
 XMleg_top_casc top_casc ibn_eb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 5 x reference, 50 uA slews the cascode line fast
 
 * top replica, 1/25
-XRrep_top vdd top_rep_source vss sky130_fd_pr__res_high_po_1p41 l=10.65 $ 25 x Rs of the top source
+XRrep_top vdd top_rep_source vss sky130_fd_pr__res_high_po_1p41 l=7.99 $ 25 x Rs of the top source
 XMrep_top top_rep_mid top_bias top_rep_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 1/25 of XMtop
 XMrep_top_casc top_bias top_casc_gate top_rep_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 1/25 of XMtop_casc
 
 * top cascode bias
-XRcasc_top vdd top_casc_source vss sky130_fd_pr__res_high_po_1p41 l=103 $ 1.2 V at 50 uA, leaves 0.6 V across XMtop
+XRcasc_top vdd top_casc_source vss sky130_fd_pr__res_high_po_1p41 l=103 $ 1.2 V at 50 uA, leaves 0.7 V across XMtop
 XMcasc_top top_casc top_casc top_casc_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=5.5 l=0.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ current density of XMtop_casc
 
 * top cascode filter
@@ -26,11 +26,13 @@ xfilt_top_casc_gate vdd vss top_casc top_casc_gate vdd boost_hv boost_hv_b bias_
 xfilt_top vdd vss top_bias top_gate vdd boost_hv boost_hv_b bias_filter length=3000 units=4 $ 3 Mohm with 7.2 pF, 7 kHz
 
 * top source
-XRs_top1 vdd top_source vss sky130_fd_pr__res_high_po_5p73 l=6.4 $ four 436 ohm units in parallel, 0.6 V drop
-XRs_top2 vdd top_source vss sky130_fd_pr__res_high_po_5p73 l=6.4 $ four 436 ohm units in parallel, 0.6 V drop
-XRs_top3 vdd top_source vss sky130_fd_pr__res_high_po_5p73 l=6.4 $ four 436 ohm units in parallel, 0.6 V drop
-XRs_top4 vdd top_source vss sky130_fd_pr__res_high_po_5p73 l=6.4 $ four 436 ohm units in parallel, 0.6 V drop
-XMtop top_mid top_gate top_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ gm 14 mS, degenerated to about 9 pA/rtHz
+* The drop is kept to 0.48 V because the source stack sits between vdd and inp. With
+* 0.6 V, XMtop ran in triode at 3.0 V with high poly resistance.
+XRs_top1 vdd top_source vss sky130_fd_pr__res_high_po_5p73 l=4.8 $ four 347 ohm units in parallel, 0.48 V drop
+XRs_top2 vdd top_source vss sky130_fd_pr__res_high_po_5p73 l=4.8 $ four 347 ohm units in parallel, 0.48 V drop
+XRs_top3 vdd top_source vss sky130_fd_pr__res_high_po_5p73 l=4.8 $ four 347 ohm units in parallel, 0.48 V drop
+XRs_top4 vdd top_source vss sky130_fd_pr__res_high_po_5p73 l=4.8 $ four 347 ohm units in parallel, 0.48 V drop
+XMtop top_mid top_gate top_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ gm 14 mS, with its resistors 2% of the output noise at 10 MHz
 XMtop_casc inp top_casc_gate top_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=50 ad=87 as=90.48 pd=614.5 ps=639.1 $ Vsd 1.1 V at inp 1.0 V
 
 * bottom sink bias legs

@@ -45,10 +45,10 @@ xfilt_inject_casc_gate vdd vss inject_casc inject_casc_gate vdd boost_hv boost_h
 * whatever the element drop.
 XMleg_pair_casc_p pair_casc_p ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 5 x reference, 50 uA
 XMcasc_pair_p pair_casc_p pair_casc_p pair_casc_source_p pair_casc_source_p sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ current density of XM3
-XRcasc_pair_p pair_casc_source_p inp vss sky130_fd_pr__res_high_po_1p41 l=38 $ 0.45 V at 50 uA is the XM1 drain-source voltage
+XRcasc_pair_p pair_casc_source_p inp vss sky130_fd_pr__res_high_po_1p41 l=25 $ 0.3 V at 50 uA is the XM1 drain-source voltage
 XMleg_pair_casc_n pair_casc_n ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 5 x reference, 50 uA
 XMcasc_pair_n pair_casc_n pair_casc_n pair_casc_source_n pair_casc_source_n sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ current density of XM4
-XRcasc_pair_n pair_casc_source_n inn vss sky130_fd_pr__res_high_po_1p41 l=38 $ 0.45 V at 50 uA is the XM2 drain-source voltage
+XRcasc_pair_n pair_casc_source_n inn vss sky130_fd_pr__res_high_po_1p41 l=25 $ 0.3 V at 50 uA is the XM2 drain-source voltage
 
 * pair cascode filters
 * The gate capacitors return to inp and inn rather than to vss. The XM1 and XM2 drains then
@@ -57,12 +57,14 @@ xfilt_pair_casc_gate_p vdd vss pair_casc_p pair_casc_gate_p inp boost_hv boost_h
 xfilt_pair_casc_gate_n vdd vss pair_casc_n pair_casc_gate_n inn boost_hv boost_hv_b bias_filter length=2000 units=1 $ 2 Mohm with 1.8 pF, 44 kHz
 
 * common-mode reference
-* The midpoint is set near 0.96 V at tt rather than 0.8 V, because the sinks at inn need about
+* The midpoint is set near 0.9 V at tt rather than 0.8 V, because the sinks at inn need about
 * 0.3 V across their cascodes to get any output resistance from these devices. At the hot
-* corners inn falls to about 0.75 V, and the inn side's lower output resistance then sets
-* how much of a common-mode move reaches x - y.
+* corners inn falls to 0.65 to 0.7 V, and the inn side's lower output resistance then sets
+* how much of a common-mode move reaches x - y. The midpoint rises with the poly resistance,
+* so at 3.0 V with high resistance it is the PMOS stacks above inp and above the XM1 drain
+* that run short. That is why XM1 and XM2 get only 0.3 V of drain-source voltage.
 XMrep_pair vcm_bias vcm_bias vcm_source vcm_source sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ two fingers of XM1 at its own density
-XRvcm vcm_source vss vss sky130_fd_pr__res_high_po_1p41 l=104 $ 0.96 V at 40 uA, element midpoint
+XRvcm vcm_source vss vss sky130_fd_pr__res_high_po_1p41 l=96 $ 0.91 V at 40 uA, element midpoint
 xfilt_vcm vdd vss vcm_bias vcm vss boost_hv boost_hv_b bias_filter length=1000 units=2 $ 1 Mohm with 3.6 pF, 44 kHz
 
 * sink gate filter
