@@ -64,6 +64,10 @@ signoff/hoist.toml ends SIGNOFF PASS, with all three of its planted faults caugh
 
 The wake bench stops the clock seven cycles after ready and holds it low for the rest of the run. With the clock running, ngspice takes about 160 Newton iterations every clock period through the sequencer's 764 transistors, and 150 us of quiet window would add about two hours of CPU to each run. Over 10 us of quiet window with the clock running the output moved by at most 6 uV (fast_hot), but the full window and the tone are not simulated with the clock running. Even with the clock stopped a wake run with the sequencer takes about 580 s, so the 50 samples of wake_mismatch run on benches/wake_pulsed.sp, the same deck with en and boost from bench pulses at the sequencer's own edges. The power bench keeps its clock running throughout. Both decks with the sequencer use Gear integration, because with the trapezoidal rule the counter's flip-flops rang from step to step and skipped counts (see doc/failures.rst). doc/sequencer.md and doc/sequencer_spice.md describe the logic bench, the flow and these benches, and doc/model.md the model.
 
+### Crossed corners
+
+`make crossed` runs each block's shortest bench once at eleven crossings of the specification's ranges that the locked corners leave out, such as fast devices hot at 3.0 V or slow devices with slow passives (corners/crossed.toml, outside CI). Every row holds at every crossing. The first pass found two failures, the stab bench's operating point at ff, 3.0 V, 85 C and CMRR at ss, 3.0 V, 85 C with high poly resistance. Both were mended, and each case stays in CI as a row at the locked corner it differs from by one setting (cmfb_stability_low_supply and cmrr_slow_hot_slow_passives). doc/crossed_corners.md gives the crossings, the runs and their figures.
+
 ### CI time
 
 .ci/run runs both configurations at once. A whole run in a fresh clone took 21 min 55 s on 8 cores (8,612 s of CPU), against 25 min 26 s with one configuration after the other, so it misses the 20 minutes aimed at and stands in signoff/pending. The wake bench with the sequencer (five runs of about 580 s), the pulsed wake samples (50 runs) and the 150 CMRR samples take most of it.
@@ -78,6 +82,7 @@ make layout   # the drawn core and its extraction, in build/layout/
 make test     # unit tests of the benches' measurement code, the model and the generators
 make logic    # the sequencer's Icarus benches
 make flow     # the sequencer through the stock ORFS flow, with sign-off timing at two corners
+make crossed  # each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.md
 make plots    # the datasheet's curves, after make signoff
 ```
 

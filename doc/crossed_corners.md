@@ -1,0 +1,64 @@
+# Crossed corners
+
+The five locked corners pair slow devices with the low supply and fast devices with the high supply, and tie the poly resistance and MIM capacitance to each. The specification's ranges allow other pairings, and a block can fail at one of those while every locked corner passes. We ran each block's shortest bench once at eleven such crossings, with the extracted input stage core and the other blocks as schematics. `make crossed` repeats every run below. It uses corners/crossed.toml, which includes the project's configuration and adds the crossings, so CI does not run them.
+
+| Crossing | Devices | vdd | Temperature | Poly R | MIM C | vdd_dig | What it stresses |
+|---|---|---|---|---|---|---|---|
+| fast_hot_low_supply | ff | 3.0 V | 85 C | low | low | 1.6 V | least gain, leakage at low headroom |
+| fast_hot_low_supply_high_res | ff | 3.0 V | 85 C | high | low | 1.6 V | the PMOS stacks above inp |
+| fast_cold_low_supply | ff | 3.0 V | 0 C | high | low | 1.6 V | fastest loops at low headroom |
+| slow_cold_high_supply | ss | 3.6 V | 0 C | high | high | 1.95 V | most gain |
+| slow_cold_fast_passives | ss | 3.0 V | 0 C | low | low | 1.6 V | slow devices against fast passives |
+| slow_hot_slow_passives | ss | 3.0 V | 85 C | high | high | 1.6 V | longest bias filters, the PMOS stacks above inp |
+| fast_hot_slow_passives | ff | 3.6 V | 85 C | high | high | 1.95 V | fast devices against slow passives |
+| sf_cold | sf | 3.6 V | 0 C | high | low | 1.6 V | the level shifters' NMOS pull-downs |
+| sf_hot | sf | 3.0 V | 85 C | low | high | 1.6 V | slow NMOS hot at low supply |
+| fs_hot | fs | 3.0 V | 85 C | low | high | 1.6 V | the element's PMOS top source and the injection sources |
+| fs_cold | fs | 3.6 V | 0 C | high | low | 1.95 V | slow PMOS cold |
+
+## Benches
+
+Every analog block sits in every channel bench, so a block's shortest bench is the shortest channel bench that reads what the block does.
+
+| Block | Bench | What it shows |
+|---|---|---|
+| input_stage, element_bias, input_bias, second_stage | ac, noise | gain, band edges, noise |
+| servo_ota | stab, release | both loops' phase margins in read and boost, the shift between their equilibria |
+| bias_gen, bias_filter, level_shift | wake_pulsed, power | start from power-down through the level shifters, the release, supply current |
+| all of the front end | cmrr, 30 samples | CMRR under mismatch, because without mismatch only the systematic part shows |
+| wake_sequencer | power, wake | the synthesised sequencer on transistors at vdd_dig, clocked throughout (power) and driving the channel (wake) |
+| wake_sequencer, routed | flow | setup and hold at two more Liberty corners |
+
+The wake bench with the sequencer takes about ten minutes a run, so it ran only at the three crossings where the logic is slowest or the level shifters weakest. The pulsed wake bench ran its ten mismatch samples at the two crossings with the largest release error.
+
+## Results
+
+All figures come from `make crossed` after the mends below, with the extracted core (stab from a rerun of its bench alone after the bench's last change). Every row of the specification holds at every crossing. The locked corners are in the datasheet.
+
+| Crossing | Gain, dB | f_high, MHz | f_low, kHz | Noise 10 MHz, nV/rtHz | Noise 500 kHz, nV/rtHz | Servo PM, deg | CMFB PM, deg | Release error, mV | CMRR worst of 30, dB | Active power, mW | Power-down, uA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast_hot_low_supply | **28.37** | 96.9 | 10.8 | 1.75 | 4.59 | 85.4 | 77.8 | 1.27 | 45.8 | 52.9 | 1.07 |
+| fast_hot_low_supply_high_res | 31.19 | 75.9 | 14.2 | 1.63 | 4.09 | 83.9 | 79.6 | 0.95 | **40.2** | 51.7 | 1.07 |
+| fast_cold_low_supply | 32.68 | 74.8 | 20.0 | 1.35 | 3.60 | 83.1 | 80.9 | 0.90 | 47.3 | 50.1 | 0.94 |
+| slow_cold_high_supply | 33.48 | 79.1 | 17.6 | 1.33 | 3.35 | 84.9 | 86.1 | 1.51 | 51.7 | 62.7 | 1.11 |
+| slow_cold_fast_passives | 29.94 | 93.4 | 14.3 | 1.45 | 3.94 | 84.9 | 79.0 | 1.27 | 45.0 | 50.2 | 0.90 |
+| slow_hot_slow_passives | 31.51 | 77.5 | 11.0 | 1.62 | 3.78 | 85.5 | 84.5 | **2.74** | 41.7 | 50.8 | 0.93 |
+| fast_hot_slow_passives | 31.67 | 81.8 | 13.0 | 1.60 | 3.89 | 85.3 | 84.4 | 1.61 | 51.2 | 64.1 | 1.57 |
+| sf_cold | 33.10 | 76.4 | **22.4** | 1.34 | 3.57 | 83.0 | 81.1 | 1.95 | 52.9 | 61.6 | 0.98 |
+| sf_hot | 28.56 | 100.2 | 8.7 | 1.73 | 4.23 | 86.4 | 83.0 | 1.14 | 46.6 | 52.3 | 1.13 |
+| fs_hot | 28.52 | 98.3 | 8.3 | **1.75** | 4.24 | 86.7 | 82.6 | 2.56 | 44.7 | 51.8 | 0.91 |
+| fs_cold | 33.05 | 75.5 | 21.5 | 1.35 | 3.57 | 83.4 | 80.9 | 1.59 | 52.9 | 61.2 | 1.14 |
+
+Bold marks the crossing nearest each limit. The limits are 28 to 34 dB, at least 50 MHz, at most 30 kHz, at most 3 and 5 nV/rtHz, at least 60 degrees for both margins, at most 3.5 mV, at least 40 dB, at most 120 mW and at most 10 uA. Release error comes from the pulsed wake bench, whose tone gain after the wake matched the ac bench's gain to 0.01 dB at every crossing. The pulsed wake bench woke the channel to within 5 mV at 2.05 us at every crossing, and the release bench's equilibrium shift was at most 0.03 mV without mismatch. The CMRR runs also repeated every crossing and locked corner at 85 C, and the worst of those was again fast_hot_low_supply_high_res.
+
+With the sequencer on transistors, the wake bench woke the channel in 2.051 us at slow_hot_slow_passives, sf_cold and fast_hot_low_supply, with release errors of 2.79, 1.81 and 1.23 mV and tone gains of 31.51, 33.10 and 28.37 dB. bias_en rose at 0.2509 to 0.2512 us and boost fell at 2.2506 to 2.2510 us, so the sequencer and both level shifters kept their timing at the low logic supply. With ten mismatch samples at each of slow_hot_slow_passives and fs_hot, the pulsed wake bench woke in 2.05 us in all 20, with release errors of 1.98 to 3.62 mV, inside the 5 mV window.
+
+The routed sequencer, timed with its own parasitics and a 5% derate, has 1.100 ns of worst slack at ss_n40C_1v60 (slow and cold) and 0.166 ns at ff_100C_1v95 (fast and hot), both on hold of the clk group, against 1.089 and 0.152 ns at the flow's own ss_100C_1v60 and ff_n40C_1v95. Setup slack is at least 6.9 ns at all four. The kit's Liberty files come at fixed points, so these two are the nearest to the crossings, and both reach outside the 0 to 85 C range.
+
+## What failed, and the mends
+
+Two things failed in the first pass, which ran the same benches on the netlists as they stood.
+
+The stab bench gave no figure at fast_hot_low_supply. Its read-mode common-mode loop gain read 0.03 at every frequency, because an operating point had failed to converge and ngspice's transient fallback had left g1 and g2 at 0.2 V. The circuit itself woke and read normally there (wake_pulsed and ac). The bench now solves each mode first without its own DC servo and uses that solution as the nodeset, and it fails rather than measure about a fallback operating point. The row cmfb_stability_low_supply keeps the case in CI, as fast_hot at 3.0 V, which is the same crossing with vdd_dig at 1.95 V (77.8 degrees).
+
+CMRR at slow_hot_slow_passives was 35.4 dB without mismatch. The element midpoint scales with the poly resistance, and at 3.0 V the inp side's injection cascode ran in triode while the inn side's, 0.2 V lower, did not. XM1 and XM2 now run at 0.3 V of drain-source voltage, the top source's resistors drop 0.48 V and the midpoint is 0.05 V lower (doc/failures.rst gives the operating points). The crossing now gives 41.7 dB worst over 30 samples, and the row cmrr_slow_hot_slow_passives keeps it in CI, as slow_cold heated to 85 C. The same change raised the worst locked corner under mismatch from 41.2 dB (slow_cold) to 44.3 dB (slow_hot) and cost about 0.3 dB of gain at the hot corners, which is why fast_hot_low_supply now sits 0.37 dB above the 28 dB limit. The thinnest CMRR is at fast_hot_low_supply_high_res, 0.23 dB over the limit in its worst sample, where the injection sources in the drawn core are what is short of headroom. A smaller drop across their degeneration resistors would need the core redrawn.
