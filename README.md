@@ -42,21 +42,22 @@ The datasheet holds the full table. In short, from `signoff run signoff/hoist.to
 
 | Row (bench), unit | Limit | tt | Worst corner |
 |---|---|---|---|
-| noise_10meg (noise), nV/rtHz | at most 3 | 1.46 | 1.72 slow_hot |
-| gain_10meg (ac), dB | 28 to 34 | 31.45 | 28.91 fast_hot, 33.20 fast_cold |
-| f_high (ac), MHz | at least 50 | 85.7 | 75.9 fast_cold |
-| f_low (ac), kHz | at most 30 | 15.0 | 23.2 fast_cold |
+| noise_10meg (noise), nV/rtHz | at most 3 | 1.47 | 1.74 slow_hot |
+| gain_10meg (ac), dB | 28 to 34 | 31.26 | 28.65 slow_hot, 33.06 fast_cold |
+| f_high (ac), MHz | at least 50 | 86.1 | 76.2 fast_cold |
+| f_low (ac), kHz | at most 30 | 14.5 | 22.6 fast_cold |
 | wake (wake, sequencer on transistors), us | at most 3 | 2.051 | 2.051 |
-| cmrr_corners (cmrr, 30 samples a corner), dB | at least 40 | 51.7 | 41.2 slow_cold |
-| power_active (power), mW | at most 120 | 56.5 | |
+| cmrr_corners (cmrr, 30 samples a corner), dB | at least 40 | 51.7 | 44.3 slow_hot |
+| cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 | | 41.7 |
+| power_active (power), mW | at most 120 | 56.4 | |
 | current_pd (power, clocked sequencer), uA | at most 10 | | 1.57 fast_hot |
 | model_wake (model), % | at most 15 | 0 | 0 |
-| model_settle (model), % | at most 15 | 1.8 | 6.1 slow_hot |
+| model_settle (model), % | at most 15 | 2.0 | 6.2 slow_hot |
 | sequencer_bench (logic), failures | 0 | 0 | |
 | flow_violations, slack_slow_ns, slack_fast_ns (flow) | 0, at least 0, at least 0 | | 0, 1.089, 0.152 |
 | wake_1us (wake), us, stretch | at most 1 | **2.051** | **2.051** |
 
-signoff/hoist.toml ends SIGNOFF PASS, with all three of its planted faults caught: a swapped servo sense pair (stab bench), a boost polarity slip at the channel top (model bench, wake_error_pct 57 to 70% over the corners) and a boost released one cycle late (logic bench). signoff/input_stage.toml ends SIGNOFF OPEN, with zero DRC errors, an LVS match and its miswired-unit fault caught by LVS. Its one row, noise_10meg, is met at every corner but stays open because signoff holds it to layouts of every cell of its bench, and only the core is drawn. The missed stretch row and that open row stand in signoff/pending.
+signoff/hoist.toml ends SIGNOFF PASS, with all three of its planted faults caught: a swapped servo sense pair (stab bench), a boost polarity slip at the channel top (model bench, wake_error_pct 75 to 79% over the corners) and a boost released one cycle late (logic bench). signoff/input_stage.toml ends SIGNOFF OPEN, with zero DRC errors, an LVS match and its miswired-unit fault caught by LVS. Its one row, noise_10meg, is met at every corner but stays open because signoff holds it to layouts of every cell of its bench, and only the core is drawn. The missed stretch row and that open row stand in signoff/pending.
 
 ### The sequencer in the channel benches
 
@@ -70,7 +71,7 @@ The wake bench stops the clock seven cycles after ready and holds it low for the
 
 ### CI time
 
-.ci/run runs both configurations at once. A whole run in a fresh clone took 21 min 55 s on 8 cores (8,612 s of CPU), against 25 min 26 s with one configuration after the other, so it misses the 20 minutes aimed at and stands in signoff/pending. The wake bench with the sequencer (five runs of about 580 s), the pulsed wake samples (50 runs) and the 150 CMRR samples take most of it.
+.ci/run runs both configurations at once. The last whole run in a fresh clone took 22 min 7 s on 8 cores, against 21 min 55 s (8,612 s of CPU) before the two rows from the crossed corners were added and 25 min 26 s with one configuration after the other. It misses the 20 minutes aimed at and stands in signoff/pending. The wake bench with the sequencer (five runs of about 580 s), the pulsed wake samples (50 runs) and the 180 CMRR samples take most of it.
 
 ## Use
 

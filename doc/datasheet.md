@@ -1,6 +1,6 @@
 # Hoist MR read channel
 
-Hoist reads one magnetoresistive element of a multi-track tape head. The element (39 ohm) is biased at 5.5 mA, and its resistance change appears as a differential voltage at outp and outn with about 31 dB of gain from 15 kHz to 85 MHz, at 1.5 nV/rtHz referred to the input at 10 MHz (tt). An OTA servo holds the input stage's two drain currents equal below the band and sets the element's midpoint. Its transconductance is boosted while the channel wakes, so a channel that has been powered down is reading 2.05 us after its wake request.
+Hoist reads one magnetoresistive element of a multi-track tape head. The element (39 ohm) is biased at 5.5 mA, and its resistance change appears as a differential voltage at outp and outn with about 31 dB of gain from 15 kHz to 86 MHz, at 1.5 nV/rtHz referred to the input at 10 MHz (tt). An OTA servo holds the input stage's two drain currents equal below the band and sets the element's midpoint. Its transconductance is boosted while the channel wakes, so a channel that has been powered down is reading 2.05 us after its wake request.
 
 The analog channel (hoist_channel) runs from vdd (3.0 to 3.6 V) and takes a 20 uA reference current. The wake sequencer (wake_sequencer) runs from vccd (1.6 to 1.95 V) on a 50 MHz clock and drives the channel's en and boost. Every figure below names the run that made it. Unless a figure says otherwise, it comes from `signoff run signoff/hoist.toml` with the input stage core drawn and extracted and the other blocks as schematics with estimated wire loads.
 
@@ -41,29 +41,29 @@ The sequence below is read from the wake bench at tt with the sequencer on trans
 |---|---|---|
 | wake rises | 0 (0.2 us in the benches) | the controller |
 | bias_en and boost rise | 50 ns (0.25 us edge) | two synchroniser flip-flops and one state edge, 2 to 3 clock periods |
-| bias and the gates' common mode up | 1.06 us (t_start 1.01 us after en) | bias_gen charging the mirror lines, then the element current and the gates |
+| bias and the gates' common mode up | 1.07 us (t_start 1.02 us after en) | bias_gen charging the mirror lines, then the element current and the gates |
 | C_diff slewed to its 0.22 V | 1.55 us (0.49 us of slewing) | C_diff dV over half the boosted tail (88.6 uA) |
-| output within 5 mV of its boost-mode value | 1.71 us | settling at tau = 2 C / (A1 g0) = 39 ns |
+| output within 5 mV of its boost-mode value | 1.71 us | settling at tau = 2 C / (A1 g0) = 40 ns |
 | boost falls, ready rises | 2.05 us (2.25 us edge) | hold_cycles = 100 |
-| output stays within 5 mV of its read value | 2.05 us | the release error (1.0 mV) decays with the read loop (tau 9.9 us) |
+| output stays within 5 mV of its read value | 2.05 us | the release error (1.3 mV) decays with the read loop (tau 10.2 us) |
 
 Note that the bias start and the slewing come one after the other, because M1 and M2 carry no current until the gates are up. Only the hold sets the wake time, since every step before it ends with some 0.3 us to spare at tt and 0.2 us at slow_hot (boosted settling of the transistors at 1.82 us).
 
 ![Wake-up at tt](wake.png)
 
-The wake time is measured from the wake request until outp - outn stays within 5 mV of its read-mode operating point, and only the time after boost falls counts. The wake bench watches the output for 152 us after the release, five times the slowest read-mode time constant, and then reads a 10 MHz tone. With hold_cycles = 100 the output never leaves the window after the release at any corner, so the wake time is the hold plus the synchroniser. The release itself moves the output by 1.0 to 1.6 mV over the corners (release_error), and under mismatch the shift between the boost and read equilibria stays under 0.87 mV (release_step, 30 samples at tt).
+The wake time is measured from the wake request until outp - outn stays within 5 mV of its read-mode operating point, and only the time after boost falls counts. The wake bench watches the output for 152 us after the release, five times the slowest read-mode time constant, and then reads a 10 MHz tone. With hold_cycles = 100 the output never leaves the window after the release at any corner, so the wake time is the hold plus the synchroniser. The release itself moves the output by 1.3 to 2.0 mV over the corners (release_error), and under mismatch the shift between the boost and read equilibria stays under 0.87 mV (release_step, 30 samples at tt).
 
 The hold must cover the boosted settling. The table gives the fewest hold cycles after which the model's output stays inside the window from the release on, with the boosted settling time of the model and of the transistors (model bench, extracted core, boost held from 0.25 us, times from the request at 0.2 us). The model settles a little later than the transistors at every corner, so its minimum hold errs long.
 
 | Corner | Fewest hold cycles (model) | Boosted settling, model | Boosted settling, transistors | Difference |
 |---|---|---|---|---|
-| tt | 85 | 1.737 us | 1.706 us | 1.8% |
-| slow_cold | 91 | 1.865 us | 1.781 us | 4.7% |
-| slow_hot | 94 | 1.925 us | 1.815 us | 6.1% |
-| fast_hot | 81 | 1.653 us | 1.615 us | 2.3% |
-| fast_cold | 78 | 1.609 us | 1.599 us | 0.6% |
+| tt | 85 | 1.742 us | 1.708 us | 2.0% |
+| slow_cold | 92 | 1.871 us | 1.806 us | 3.6% |
+| slow_hot | 95 | 1.937 us | 1.823 us | 6.2% |
+| fast_hot | 81 | 1.658 us | 1.615 us | 2.6% |
+| fast_cold | 79 | 1.611 us | 1.600 us | 0.7% |
 
-The default of 100 cycles leaves six cycles (0.12 us) over the model's worst corner, slow_hot. A shorter hold does not make the channel faster, because the error left at the release then decays with the read loop's 9 to 17 us time constant.
+The default of 100 cycles leaves five cycles (0.10 us) over the model's worst corner, slow_hot. A shorter hold does not make the channel faster, because the error left at the release then decays with the read loop's 6.5 to 18 us time constant.
 
 ## Electrical characteristics
 
@@ -73,43 +73,47 @@ Every row of the specification is below, with the project's own rows after them.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Input noise at 10 MHz (noise_10meg) | at most 3 nV/rtHz | 1.46 | 1.72 at slow_hot | noise bench, extracted |
-| Gain at 10 MHz (gain_10meg) | 28 to 34 dB | 31.45 | 28.91 at fast_hot, 33.20 at fast_cold | ac bench, extracted |
-| Upper -3 dB point (f_high) | at least 50 MHz | 85.7 | 75.9 at fast_cold | ac bench, extracted |
-| Lower -3 dB point, read mode (f_low) | at most 30 kHz | 15.0 | 23.2 at fast_cold | ac bench, extracted |
+| Input noise at 10 MHz (noise_10meg) | at most 3 nV/rtHz | 1.47 | 1.74 at slow_hot | noise bench, extracted |
+| Gain at 10 MHz (gain_10meg) | 28 to 34 dB | 31.26 | 28.65 at slow_hot, 33.06 at fast_cold | ac bench, extracted |
+| Upper -3 dB point (f_high) | at least 50 MHz | 86.1 | 76.2 at fast_cold | ac bench, extracted |
+| Lower -3 dB point, read mode (f_low) | at most 30 kHz | 14.5 | 22.6 at fast_cold | ac bench, extracted |
 | Wake-up with the sequencer (wake) | at most 3 us | 2.051 | 2.051 at tt, slow_cold and slow_hot | wake bench with the sequencer on transistors, extracted |
 | CMRR at 10 MHz under mismatch (cmrr_10meg, 30 samples at tt) | at least 40 dB | 51.7 (worst sample) | 51.7 at tt | cmrr bench, extracted |
-| Active power (power_active, tt only) | at most 120 mW | 56.5 | | power bench with the sequencer, extracted |
+| Active power (power_active, tt only) | at most 120 mW | 56.4 | | power bench with the sequencer, extracted |
 | Power-down current, vdd and vccd (current_pd, fast_hot only) | at most 10 uA | | 1.57 at fast_hot (1.51 of it from vccd) | power bench with the sequencer clocked, extracted |
-| Input noise at 500 kHz (noise_500k, stretch) | at most 5 nV/rtHz | 3.71 | 4.46 at fast_hot | noise bench, extracted |
+| Input noise at 500 kHz (noise_500k, stretch) | at most 5 nV/rtHz | 3.76 | 4.55 at fast_hot | noise bench, extracted |
 | Wake-up within 1 us (wake_1us, stretch) | at most 1 us | **2.051** | **2.051** at tt, missed | wake bench, extracted |
 | Model wake time against the transistors' (model_wake) | at most 15% | 0 | 0 at every corner | model bench, model and extracted |
-| Tone gain after wake-up (read_typical, read) | 28 to 34 dB | 31.45 | 28.91 at fast_hot | wake bench, extracted |
-| Servo differential phase margin (servo_stability) | at least 60 deg | 85.1 | 83.2 at fast_cold | stab bench, extracted |
-| Servo common-mode phase margin (cmfb_stability) | at least 60 deg | 82.8 | 78.6 at fast_hot | stab bench, extracted |
+| Tone gain after wake-up (read_typical, read) | 28 to 34 dB | 31.26 | 28.65 at slow_hot | wake bench, extracted |
+| Servo differential phase margin (servo_stability) | at least 60 deg | 85.0 | 83.0 at fast_cold | stab bench, extracted |
+| Servo common-mode phase margin (cmfb_stability) | at least 60 deg | 82.1 | 77.9 at fast_hot | stab bench, extracted |
 | Sequencer bench failures (sequencer_bench) | 0 | 0 | | logic bench, Icarus on the RTL (609,134 checks) |
 | Sequencer routing and antenna violations (flow_violations) | 0 | 0 | | flow bench, routed layout |
 | Worst slack at the slow corner, 5% derate (slack_slow) | at least 0 ns | | 1.089 | flow bench, ss_100C_1v60, routed with parasitics |
 | Worst slack at the fast corner, 5% derate (slack_fast) | at least 0 ns | | 0.152 (hold) | flow bench, ff_n40C_1v95, routed with parasitics |
 | Equilibrium shift between boost and read (release_step, 30 samples at tt) | at most 1.5 mV | 0.87 (worst sample) | | release bench, extracted |
-| Output error just after the release (release_error) | at most 3.5 mV | 1.01 | 1.65 at slow_hot | wake bench with the sequencer, extracted |
+| Output error just after the release (release_error) | at most 3.5 mV | 1.35 | 2.04 at slow_hot | wake bench with the sequencer, extracted |
 | Wake-up under mismatch (wake_mismatch, 10 samples a corner) | at most 3 us | 2.05 | 2.05 in all 50 samples | pulsed wake bench, extracted |
-| CMRR under mismatch at every corner (cmrr_corners, 30 samples a corner) | at least 40 dB | 51.7 | 41.2 at slow_cold (sample 13) | cmrr bench, extracted |
-| Model boosted settling against the transistors' (model_settle) | at most 15% | 1.8 | 6.1 at slow_hot | model bench, model and extracted |
+| CMRR under mismatch at every corner (cmrr_corners, 30 samples a corner) | at least 40 dB | 51.7 | 44.3 at slow_hot (sample 16) | cmrr bench, extracted |
+| CMRR under mismatch at slow_cold heated to 85 C (cmrr_slow_hot_slow_passives, 30 samples) | at least 40 dB | | 41.7 (sample 13) | cmrr bench, extracted |
+| Common-mode phase margin at fast_hot with vdd at 3.0 V (cmfb_stability_low_supply) | at least 60 deg | | 77.8 | stab bench, extracted |
+| Model boosted settling against the transistors' (model_settle) | at most 15% | 2.0 | 6.2 at slow_hot | model bench, model and extracted |
 
 Figures in bold miss their limit. The drawn core's own configuration (signoff/input_stage.toml) holds noise_10meg to the same 3 nV/rtHz, and its run gives the same figures.
+
+Each block's shortest bench also ran once at eleven crossings of the process, supply, temperature and passive ranges that the corners above leave out (`make crossed`, doc/crossed_corners.md). Every row holds at each of them. The thinnest are gain, 28.37 dB at ff, 3.0 V and 85 C, and CMRR, 40.2 dB in the worst of 30 samples at ff, 3.0 V and 85 C with high poly resistance.
 
 The model (model/hoist_model.py) takes its parameters from block runs at each corner and is compared with the transistors on the wake and settling times above. Its small-signal figures, beside the channel's (model bench and ac and noise benches, extracted core):
 
 | Corner | Gain, dB | f_high, MHz | f_low, kHz | Noise at 10 MHz, nV/rtHz | Noise at 500 kHz, nV/rtHz |
 |---|---|---|---|---|---|
-| tt | 31.58 (31.45) | 77.6 (85.7) | 16.1 (15.0) | 1.45 (1.46) | 3.67 (3.71) |
-| slow_cold | 33.12 (33.05) | 66.6 (77.1) | 16.9 (15.8) | 1.33 (1.34) | 3.28 (3.31) |
-| slow_hot | 29.16 (28.98) | 84.3 (97.0) | 9.3 (8.7) | 1.70 (1.72) | 4.07 (4.11) |
-| fast_hot | 29.13 (28.91) | 92.8 (98.6) | 13.6 (12.5) | 1.69 (1.71) | 4.39 (4.46) |
-| fast_cold | 33.31 (33.20) | 72.3 (75.9) | 25.1 (23.2) | 1.33 (1.34) | 3.54 (3.60) |
+| tt | 31.37 (31.26) | 77.8 (86.1) | 15.7 (14.5) | 1.46 (1.47) | 3.71 (3.76) |
+| slow_cold | 32.91 (32.87) | 66.8 (77.5) | 16.5 (15.4) | 1.34 (1.34) | 3.29 (3.32) |
+| slow_hot | 28.82 (28.65) | 84.6 (97.8) | 8.9 (8.3) | 1.72 (1.74) | 4.14 (4.19) |
+| fast_hot | 28.89 (28.67) | 93.1 (99.3) | 13.2 (12.0) | 1.71 (1.73) | 4.47 (4.55) |
+| fast_cold | 33.15 (33.06) | 72.5 (76.2) | 24.6 (22.6) | 1.34 (1.34) | 3.57 (3.63) |
 
-The model reads the upper band edge 4 to 14% low, because the second stage's input conductance turns negative above about 30 MHz, which three real poles cannot show.
+The model reads the upper band edge 5 to 14% low, because the second stage's input conductance turns negative above about 30 MHz, which three real poles cannot show.
 
 ![Gain at the five corners](gain.png)
 
@@ -132,5 +136,5 @@ The input stage core (M1 and M2, their cascodes, the loads, the 4 mA sinks and t
 These stand in signoff/pending, and CI prints them.
 
 - wake_1us (stretch) is missed: 2.05 us at every corner and sample, because the wake time is the hold of 100 cycles plus the synchroniser. A 1 us wake would need the bias start (about 1 us on its own) and the slewing of C_diff made several times faster.
-- input_stage:spec:noise_10meg is held open by signoff until every cell of the noise bench is drawn. Only the input stage core is, and with it extracted the row is met at every corner (1.72 nV/rtHz worst, slow_hot).
+- input_stage:spec:noise_10meg is held open by signoff until every cell of the noise bench is drawn. Only the input stage core is, and with it extracted the row is met at every corner (1.74 nV/rtHz worst, slow_hot).
 - The architecture's wake-up budget, a document outside this project, has three errors found with the model: the slew time uses half the tail current, tau is 53 ns rather than 90 ns for its own numbers, and the bias start takes about 1 us rather than 0.3 us. The figures here are the measured ones.
