@@ -23,12 +23,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "netlist", "hoist_channel.spice")
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 SENSE_PINS = ("x", "y", "cm1", "cm2")
+STAGE_PINS = ("x", "y", "g1", "g2")
 
 # Convergence settings, tried in turn. A shunt of 1e12 ohm on every node moved the
 # read-mode loop gain at 1 Hz by under 1% and the margins by under 0.1 degree (tt,
 # slow_hot and fast_hot).
 OPTION_LADDER = ((), (".option rshunt=1e12",))
-STAGE_PINS = ("x", "y", "g1", "g2")
 
 
 def logical_lines(text):
