@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -15,7 +14,7 @@ import hoist_model  # noqa: E402
 from hoist_model import ModelError, Parameters, Timing  # noqa: E402
 from measure import MeasureError, crossing, read_columns, wake_time  # noqa: E402
 from noise_post import NoiseSummaryError, contributions, read_summary  # noqa: E402
-from stab import logical_lines, subckt_ports  # noqa: E402
+from stab import logical_lines, run_deck, subckt_ports  # noqa: E402
 
 TOP = os.path.join(ROOT, "netlist", "hoist_channel.spice")
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
@@ -339,16 +338,10 @@ def pacing(t_on, t_off):
 # runs
 
 def run(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"^\s*error|singular matrix|timestep too small", log,
-                                           re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed on {name}.sp (exit {result.returncode}); see {name}.log")
+    status, log = run_deck(folder, name, text)
+    if status != 0 or re.search(r"^\s*error|singular matrix|timestep too small", log,
+                                re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"ngspice failed on {name}.sp (exit {status}); see {name}.log")
 
 
 def read_op(path, names):

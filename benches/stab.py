@@ -175,8 +175,8 @@ def operating_point(text):
     return values
 
 
-def simulate(folder, name, text):
-    """Run one deck; converged, fallback (an operating point from the transient fallback) or error."""
+def run_deck(folder, name, text):
+    """Write NAME.sp into folder, run ngspice on it there and keep NAME.log; the exit code and the log."""
     deck_path = os.path.join(folder, f"{name}.sp")
     with open(deck_path, "w") as handle:
         handle.write(text)
@@ -184,10 +184,16 @@ def simulate(folder, name, text):
     output = run.stdout + run.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(output)
+    return run.returncode, output
+
+
+def simulate(folder, name, text):
+    """Run one deck; converged, fallback (an operating point from the transient fallback) or error."""
+    status, output = run_deck(folder, name, text)
     if "Transient op started" in output:
         return "fallback", output
-    if run.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
-        print(f"stab: ngspice failed (exit {run.returncode}); see {name}.log")
+    if status != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+        print(f"stab: ngspice failed (exit {status}); see {name}.log")
         return "error", output
     return "converged", output
 
