@@ -30,12 +30,12 @@ xfilt_sink_casc_gate vdd vss sink_casc sink_casc_gate vss boost_hv boost_hv_b bi
 
 * injection replica, 1/25
 XRrep_inject vdd inject_rep_source vss sky130_fd_pr__res_high_po_1p41 l=26.2 $ 25 x Rs of the injection source
-XMrep_inject inject_rep_mid inject_bias inject_rep_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 1/25 of the injection source
-XMrep_inject_casc inject_bias inject_casc_gate inject_rep_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1/25 of the injection cascode
+XMrep_inject inject_rep_mid inject_bias inject_rep_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48 $ 1/25 of the injection source
+XMrep_inject_casc inject_bias inject_casc_gate inject_rep_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 1/25 of the injection cascode
 
 * injection cascode bias
-XRcasc_inject vdd inject_casc_source vss sky130_fd_pr__res_high_po_1p41 l=83 $ 0.96 V at 50 uA, keeps the injection cascodes out of triode at slow_cold with the higher midpoint
-XMcasc_inject inject_casc inject_casc inject_casc_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ current density of the injection cascode
+XRcasc_inject vdd inject_casc_source vss sky130_fd_pr__res_high_po_1p41 l=89 $ 1.03 V at 50 uA leaves the injection sources about 0.45 V of Vsd
+XMcasc_inject inject_casc inject_casc inject_casc_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ current density of the injection cascode
 
 * injection cascode filter
 xfilt_inject_casc_gate vdd vss inject_casc inject_casc_gate vdd boost_hv boost_hv_b bias_filter length=2000 units=1 $ 2 Mohm with 1.8 pF, 44 kHz

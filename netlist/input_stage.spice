@@ -40,11 +40,11 @@ XMsink_n_casc inn sink_casc_gate sink_n_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1
 * injection sources
 XRinject_p1 vdd inject_p_source vss sky130_fd_pr__res_high_po_2p85 l=3.13 $ two 500 ohm units, 0.5 V drop
 XRinject_p2 vdd inject_p_source vss sky130_fd_pr__res_high_po_2p85 l=3.13 $ two 500 ohm units, 0.5 V drop
-XMinject_p inject_p_mid inject_gate inject_p_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=50 ad=58 as=60.32 pd=414.5 ps=431.1 $ gm 6.6 mS, degenerated to about 6 pA/rtHz
-XMinject_p_casc drain_p inject_casc_gate inject_p_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=25 ad=30.16 as=30.16 pd=215.5 ps=215.5 $ Vsd 0.6 V above the drain node
+XMinject_p inject_p_mid inject_gate inject_p_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=1 nf=100 ad=232 as=234.3 pd=1629 ps=1646 $ Vdsat 0.23 V at 2 mA, gm 16 mS against 250 ohm of degeneration
+XMinject_p_casc drain_p inject_casc_gate inject_p_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=50 ad=87 as=90.48 pd=614.5 ps=639.1 $ Vdsat 0.23 V, so it keeps 0.1 V of margin at 3.0 V with the highest drain node
 XRinject_n1 vdd inject_n_source vss sky130_fd_pr__res_high_po_2p85 l=3.13 $ two 500 ohm units, 0.5 V drop
 XRinject_n2 vdd inject_n_source vss sky130_fd_pr__res_high_po_2p85 l=3.13 $ two 500 ohm units, 0.5 V drop
-XMinject_n inject_n_mid inject_gate inject_n_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=50 ad=58 as=60.32 pd=414.5 ps=431.1 $ gm 6.6 mS, degenerated to about 6 pA/rtHz
-XMinject_n_casc drain_n inject_casc_gate inject_n_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=25 ad=30.16 as=30.16 pd=215.5 ps=215.5 $ Vsd 0.6 V above the drain node
+XMinject_n inject_n_mid inject_gate inject_n_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=1 nf=100 ad=232 as=234.3 pd=1629 ps=1646 $ Vdsat 0.23 V at 2 mA, gm 16 mS against 250 ohm of degeneration
+XMinject_n_casc drain_n inject_casc_gate inject_n_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=50 ad=87 as=90.48 pd=614.5 ps=639.1 $ Vdsat 0.23 V, so it keeps 0.1 V of margin at 3.0 V with the highest drain node
 
 .ends input_stage
