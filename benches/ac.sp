@@ -2,10 +2,14 @@ Hoist ac bench: gain and band edges in read mode
 .include ../netlist/hoist_channel.spice
 .include fixture.spice
 
-xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel
+xchan vdd vccd vss iref en boost dir inp inn outp outn hoist_channel
+
+* bias direction, 0 unless the row sets it
+.param dir = 0
 
 Ven en_drive 0 {vdd_dig}
 Vboost boost_drive 0 0
+Vdir dir_drive 0 {dir * vdd_dig}
 Vsig elem_p elem_sig dc 0 ac 1
 
 .control

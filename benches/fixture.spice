@@ -1,5 +1,5 @@
 * Hoist bench fixture: element, flex, supplies, reference and load around the channel
-* A deck that includes it places the channel as xchan, drives en_drive and boost_drive,
+* A deck that includes it places the channel as xchan, drives en_drive, boost_drive and dir_drive,
 * and places vsig from elem_p to elem_sig.
 
 * supplies through 0.1 ohm
@@ -18,6 +18,7 @@ Cref_out iref 0 1p
 * logic inputs through 1 kohm
 Ren en_drive en 1k
 Rboost boost_drive boost 1k
+Rdir dir_drive dir 1k
 
 * MR element in two halves around its midpoint, noiseless because the
 * specification's noise rows exclude the element's own noise

@@ -248,3 +248,22 @@ def phase_margin(frequency, loop):
         raise MeasureError("the loop gain never falls to 1 in the sweep")
     worst = int(np.argmin(margins))
     return float(margins[worst]), float(unity[worst])
+
+
+def held_current(time, current, boost, span):
+    """Least current over the last span of the boost hold.
+
+    A source that never comes up during the hold, or collapses, gives a figure
+    near zero.
+    """
+    _check_waveform(time, current, boost)
+    level = _mid_level(boost, "boost")
+    t_boost = crossing(time, boost, level, rising=True)
+    t_release = crossing(time, boost, level, rising=False, after=t_boost)
+    if t_release - t_boost < span:
+        raise MeasureError(f"boost was held {(t_release - t_boost) * 1e6:.3g} us, shorter than the "
+                           f"{span * 1e6:.3g} us span")
+    inside = (time >= t_release - span) & (time <= t_release)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few samples in the hold")
+    return float(np.min(current[inside]))

@@ -159,7 +159,7 @@ class Decks:
 
     def modes(self, boost):
         high = f"{self.vdd:g}"
-        return [f"Ven_hv en_hv 0 {high}", "Ven_hv_b en_hv_b 0 0",
+        return [f"Ven_hv en_hv 0 {high}", "Ven_hv_b en_hv_b 0 0", "Vdir_hv dir_hv 0 0", f"Vdir_hv_b dir_hv_b 0 {high}",
                 f"Vboost_hv boost_hv 0 {high if boost else 0}", f"Vboost_hv_b boost_hv_b 0 {0 if boost else high}"]
 
     def alter_boost(self, boost):
@@ -277,7 +277,7 @@ class Decks:
         lines += [f"Ven_hv en_hv 0 {rise}", f"Ven_hv_b en_hv_b 0 {fall}",
                   f"Vboost_hv boost_hv 0 pwl(0 0 {t_on:g} 0 {t_on + EDGE:g} {high} {t_off:g} {high} {t_off + EDGE:g} 0)",
                   f"Vboost_hv_b boost_hv_b 0 pwl(0 {high} {t_on:g} {high} {t_on + EDGE:g} 0 {t_off:g} 0 "
-                  f"{t_off + EDGE:g} {high})"]
+                  f"{t_off + EDGE:g} {high})", "Vdir_hv dir_hv 0 0", f"Vdir_hv_b dir_hv_b 0 {high}"]
         lines += self.front_cells()
         lines.append(place("xservo", "servo_ota", self.ports["servo_ota"], {"cm1": "g1", "cm2": "g2"}))
         lines += wire_loads(self.top, set(self.ports["servo_ota"]) | set(self.ports["input_stage"]))
@@ -294,7 +294,8 @@ class Decks:
         title = "Hoist model bench: channel wake-up with boost held" if held else \
             "Hoist model bench: channel wake-up, quiet window and tone"
         lines = self.start(title, [f".include {TOP}", f".include {FIXTURE}"])
-        lines.append("xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel")
+        lines.append("xchan vdd vccd vss iref en boost dir inp inn outp outn hoist_channel")
+        lines.append("Vdir dir_drive 0 0")
         lines.append(f"Vwake wake_request 0 pwl(0 0 {t.t_request:g} 0 {t.t_request + EDGE:g} {self.vdd_dig:g})")
         lines.append(f"Ven en_drive 0 dc {self.vdd_dig:g} pwl(0 0 {t.t_enable:g} 0 {t.t_enable + EDGE:g} {self.vdd_dig:g})")
         if held:

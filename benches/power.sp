@@ -3,7 +3,10 @@ Hoist power bench: power-down current with the sequencer clocked, then active po
 .include fixture.spice
 .include sequencer.spice
 
-xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel
+xchan vdd vccd vss iref en boost dir inp inn outp outn hoist_channel
+
+* The sequencer has no direction output yet, so dir is held low.
+Vdir dir_drive 0 0
 
 * The wake request comes 2 us later than on the wake bench, so bias_en and boost
 * rise at the 2.25 us clock edge and boost falls at 4.25 us.

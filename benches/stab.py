@@ -110,9 +110,10 @@ def deck(header_path, netlist_path, top, driven, stage_nets, extra, folder, mode
         f".include {netlist_path}",
         top,
         open(FIXTURE).read(),
-        "xchan vdd vccd vss iref en boost inp inn outp outn " + " ".join(nodes) + " hoist_channel_loop",
+        "xchan vdd vccd vss iref en boost dir inp inn outp outn " + " ".join(nodes) + " hoist_channel_loop",
         "Ven en_drive 0 {vdd_dig}",
         "Vboost boost_drive 0 0",
+        "Vdir dir_drive 0 0",
         "Vsig elem_p elem_sig 0",
     ]
     for pin in SENSE_PINS:

@@ -3,7 +3,10 @@ Hoist wake bench: wake-up from power-down, a long quiet window in read mode, the
 .include fixture.spice
 .include sequencer.spice
 
-xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel
+xchan vdd vccd vss iref en boost dir inp inn outp outn hoist_channel
+
+* The sequencer has no direction output yet, so dir is held low.
+Vdir dir_drive 0 0
 
 * The wake request at 0.2 us. The sequencer raises bias_en (en) and boost at the
 * 0.25 us clock edge and drops boost at the 2.25 us edge, and the pacing below

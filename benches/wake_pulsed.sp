@@ -2,7 +2,10 @@ Hoist pulsed wake bench: the wake bench with en and boost from bench pulses time
 .include ../netlist/hoist_channel.spice
 .include fixture.spice
 
-xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel
+xchan vdd vccd vss iref en boost dir inp inn outp outn hoist_channel
+
+* The sequencer has no direction output yet, so dir is held low.
+Vdir dir_drive 0 0
 
 * The wake request at 0.2 us, en and boost at the sequencer's 0.25 us clock edge,
 * and boost released at its 2.25 us edge (hold_cycles = 100).

@@ -6,7 +6,7 @@
 XRfilt line gate vss sky130_fd_pr__res_high_po_0p35 l={length}
 
 * 30 x 30 um units, 1.8 pF each, bottom plate on ret
-XCfilt gate ret sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={units}
+XCfilt gate ret sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={units} mf={units}
 
 * bypass pair
 * 1 um of NMOS for every four units of capacitance, at least 1 um. Every line then settles in

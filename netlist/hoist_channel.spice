@@ -1,15 +1,16 @@
 * Hoist read channel, analog top
 
-.subckt hoist_channel vdd vccd vss iref en boost inp inn outp outn
+.subckt hoist_channel vdd vccd vss iref en boost dir inp inn outp outn
 
 * logic to vdd level
 xshift_en vdd vccd vss en en_hv en_hv_b level_shift
 xshift_boost vdd vccd vss boost boost_hv boost_hv_b level_shift
+xshift_dir vdd vccd vss dir dir_hv dir_hv_b level_shift
 
 xbias vdd vss iref en_hv en_hv_b ibn_eb ibp_eb ibn_is ibp_is ibn_ota ibn_ss bias_gen
 
 * signal path
-xelement vdd vss inp inn ibn_eb ibp_eb en_hv en_hv_b boost_hv boost_hv_b element_bias
+xelement vdd vss inp inn ibn_eb ibp_eb en_hv en_hv_b boost_hv boost_hv_b dir_hv dir_hv_b element_bias
 xinput_bias vdd vss inp inn vcm ibn_is ibp_is en_hv en_hv_b boost_hv boost_hv_b
 + sink_gate sink_casc_gate inject_gate inject_casc_gate pair_casc_gate_p pair_casc_gate_n input_bias
 xinput vdd vss inp inn g1 g2 x y
@@ -33,6 +34,8 @@ Cwire_en_hv en_hv vss 80f
 Cwire_en_hv_b en_hv_b vss 80f
 Cwire_boost_hv boost_hv vss 80f
 Cwire_boost_hv_b boost_hv_b vss 80f
+Cwire_dir_hv dir_hv vss 80f
+Cwire_dir_hv_b dir_hv_b vss 80f
 Cwire_ibn_eb ibn_eb vss 20f
 Cwire_ibp_eb ibp_eb vss 20f
 Cwire_ibn_is ibn_is vss 20f

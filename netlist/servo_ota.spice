@@ -93,12 +93,12 @@ XMCM_CAS2 cmfb_tail2 ncas cmfb_low2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf
 * lift vcm behind the 1 Mohm filter. XCVCM takes the same charge back from nbias.
 XCVCM vcm nbias sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ about 0.85 pF, vcm within 7 mV at fast_hot
 * loop capacitors
-XCDIFF1 g1 g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 $ 55 units of 1.82 pF make C_diff = 100 pF
-XCDIFF2 g2 g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=27 $ bottom plates split between g1 and g2
-XCCM1 g1 nbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 $ cm loop bandwidth, and on nbias the pfold charge comes back out
-XCCM2 g2 nbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 $ match XCCM1
-XCCM1_VSS g1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1 $ with all six units on nbias, g1 and g2 fell 21 mV at slow_cold
-XCCM2_VSS g2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1 $ match XCCM1_VSS
+XCDIFF1 g1 g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 mf=28 $ 55 units of 1.82 pF make C_diff = 100 pF
+XCDIFF2 g2 g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=27 mf=27 $ bottom plates split between g1 and g2
+XCCM1 g1 nbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 mf=5 $ cm loop bandwidth, and on nbias the pfold charge comes back out
+XCCM2 g2 nbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 mf=5 $ match XCCM1
+XCCM1_VSS g1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mf=4 $ holds the gates' common mode against vdd, which reaches them through the output cascodes' n-wells
+XCCM2_VSS g2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mf=4 $ match XCCM1_VSS
 
 * power-down clamps
 XMPD_G1 g1 en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage in read
