@@ -10,7 +10,12 @@
 
 * reference diodes
 XMref_n ibn_eb ibn_eb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA diode at a low density, so the legs have a low Vdsat
-XMref_p ibp_eb ibp_eb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA diode, long L for mirror accuracy
+* The PMOS legs are cascoded, with their cascode gates 0.7 V below the mirror gate, so vdd
+* does not move the bottom replica lines. The reference has the same stack, so XMref_p sees
+* the legs' Vsd.
+XMref_p ref_mid ref_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA, long L for mirror accuracy
+XMref_p_cc ref_p ibp_eb ref_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the legs' cascode density
+XRref_p ref_p ibp_eb vss sky130_fd_pr__res_high_po_0p69 l=60 $ 0.7 V at 10 uA
 
 * source selection
 * Static NOR gates on vdd. Each output drives its sources' clamps and filter bypasses.
@@ -45,45 +50,50 @@ XMsel_boost1_in sel_boost1_b sel_boost1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4
 
 * top bias legs
 XMleg_top top_bias ibn_eb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=176 l=2 nf=44 ad=25.52 as=26.68 pd=188.8 ps=197.3 $ 22 x reference, 220 uA into the top replica
-XMleg_top_casc top_casc ibn_eb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ 20 x reference, 200 uA recharges a cascode filter in 0.35 us after a direction change
+XMleg_top_casc top_casc ibn_eb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ 20 x reference, 200 uA recharges a cascode filter after a direction change
 
 * top replica, 1/25
 XRrep_top vdd top_rep_source vss sky130_fd_pr__res_high_po_1p41 l=7.99 $ 25 x Rs of a top source
-XMrep_top top_rep_mid top_bias top_rep_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=2 ad=11.6 as=23.2 pd=81.16 ps=162.3 $ 1/25 of XMtop_p
+XMrep_top top_rep_mid top_bias top_rep_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 1/25 of XMtop_p
 XMrep_top_casc top_bias top_casc top_rep_mid top_rep_mid sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=2 ad=6.96 as=13.92 pd=49.16 ps=98.32 $ 1/25 of XMtop_p_casc
 
 * top cascode bias
-XRcasc_top vdd top_casc_source vss sky130_fd_pr__res_high_po_1p41 l=28 $ 1.3 V at 200 uA, splits the stack's headroom between XMtop_p and its cascode
+XRcasc_top vdd top_casc_source vss sky130_fd_pr__res_high_po_1p41 l=28 $ 1.3 V at 200 uA, leaves XMtop_p 0.84 V of Vsd at tt
 XMcasc_top top_casc top_casc top_casc_source top_casc_source sky130_fd_pr__pfet_g5v0d10v5 w=44 l=1 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 $ current density of XMtop_p_casc
 
 * top_p, into inp
-xfilt_top_p_casc vdd vss top_casc top_p_casc_gate vdd sel_boost0 sel_boost0_b bias_filter length=1000 units=16 $ 1 Mohm with 29 pF, large against the cascode's gate
-* Two sections on each gate line. The replica lines follow vdd only to a few percent, and
-* two poles near 10 kHz take that error down some 40 times at 100 kHz, where one pole
-* would need a time constant far beyond the read loop's.
-xfilt_top_p_first vdd vss top_bias top_p_gate_mid vdd sel_boost0 sel_boost0_b bias_filter length=500 units=8 $ 0.5 Mohm with 14.5 pF
-xfilt_top_p vdd vss top_p_gate_mid top_p_gate vdd sel_boost0 sel_boost0_b bias_filter length=500 units=16 $ 0.5 Mohm with 29 pF, large against the gate
+* The top lines must follow vdd, so their filter capacitors return to vdd and stay large
+* against the gate capacitance. The cascodes sit in n-wells tied to their sources, because
+* with the body on vdd their Vsg left the cascode line no room at 3.0 V.
+xfilt_top_p_casc vdd vss top_casc top_p_casc_gate vdd sel_boost0 sel_boost0_b bias_filter length=2000 units=8 $ 2 Mohm with 14.5 pF
+* Two sections on the gate line. The top replica follows vdd only to a few percent, and two
+* poles take that error down several times more at 100 kHz than one with the same settling.
+* The first bypass also charges the second section's capacitor.
+xfilt_top_p_first vdd vss top_bias top_p_gate_mid vdd sel_boost0 sel_boost0_b bias_filter length=1000 units=4 load=8 $ 1 Mohm with 7.2 pF
+xfilt_top_p vdd vss top_p_gate_mid top_p_gate vdd sel_boost0 sel_boost0_b bias_filter length=500 units=8 $ 0.5 Mohm with 14.5 pF
 XRs_top_p1 vdd top_p_source vss sky130_fd_pr__res_high_po_5p73 l=4.8 $ four 347 ohm units in parallel, 0.48 V drop
 XRs_top_p2 vdd top_p_source vss sky130_fd_pr__res_high_po_5p73 l=4.8 $ four 347 ohm units in parallel, 0.48 V drop
 XRs_top_p3 vdd top_p_source vss sky130_fd_pr__res_high_po_5p73 l=4.8 $ four 347 ohm units in parallel, 0.48 V drop
 XRs_top_p4 vdd top_p_source vss sky130_fd_pr__res_high_po_5p73 l=4.8 $ four 347 ohm units in parallel, 0.48 V drop
-XMtop_p top_p_mid top_p_gate top_p_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=2 nf=50 ad=290 as=301.6 pd=2029 ps=2110 $ L = 2 for output resistance, since vdd moves its stack's Vsd one to one
-XMtop_p_casc inp top_p_casc_gate top_p_mid top_p_mid sky130_fd_pr__pfet_g5v0d10v5 w=1200 l=1 nf=50 ad=174 as=180.96 pd=1229 ps=1278 $ Vsd 1.1 V at tt
+XMtop_p top_p_mid top_p_gate top_p_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ gm 18.9 mS, with its resistors 2% of the output noise at 10 MHz
+XMtop_p_casc inp top_p_casc_gate top_p_mid top_p_mid sky130_fd_pr__pfet_g5v0d10v5 w=1200 l=1 nf=50 ad=174 as=180.96 pd=1229 ps=1278 $ L = 1 for gm/gds 36, since vdd moves the stack's Vsd one to one
 
 * top_n, into inn
-xfilt_top_n_casc vdd vss top_casc top_n_casc_gate vdd sel_boost1 sel_boost1_b bias_filter length=1000 units=16 $ as top_p
-xfilt_top_n_first vdd vss top_bias top_n_gate_mid vdd sel_boost1 sel_boost1_b bias_filter length=500 units=8 $ as top_p
-xfilt_top_n vdd vss top_n_gate_mid top_n_gate vdd sel_boost1 sel_boost1_b bias_filter length=500 units=16 $ as top_p
+xfilt_top_n_casc vdd vss top_casc top_n_casc_gate vdd sel_boost1 sel_boost1_b bias_filter length=2000 units=8 $ as top_p
+xfilt_top_n_first vdd vss top_bias top_n_gate_mid vdd sel_boost1 sel_boost1_b bias_filter length=1000 units=4 load=8 $ as top_p
+xfilt_top_n vdd vss top_n_gate_mid top_n_gate vdd sel_boost1 sel_boost1_b bias_filter length=500 units=8 $ as top_p
 XRs_top_n1 vdd top_n_source vss sky130_fd_pr__res_high_po_5p73 l=4.8 $ as top_p
 XRs_top_n2 vdd top_n_source vss sky130_fd_pr__res_high_po_5p73 l=4.8 $ as top_p
 XRs_top_n3 vdd top_n_source vss sky130_fd_pr__res_high_po_5p73 l=4.8 $ as top_p
 XRs_top_n4 vdd top_n_source vss sky130_fd_pr__res_high_po_5p73 l=4.8 $ as top_p
-XMtop_n top_n_mid top_n_gate top_n_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=2 nf=50 ad=290 as=301.6 pd=2029 ps=2110 $ as top_p
+XMtop_n top_n_mid top_n_gate top_n_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ as top_p
 XMtop_n_casc inn top_n_casc_gate top_n_mid top_n_mid sky130_fd_pr__pfet_g5v0d10v5 w=1200 l=1 nf=50 ad=174 as=180.96 pd=1229 ps=1278 $ as top_p
 
 * bottom bias legs
-XMleg_bottom bottom_bias ibp_eb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=2 nf=22 ad=31.9 as=34.8 pd=226.4 ps=247 $ 22 x reference, 220 uA into the bottom replica
-XMleg_bottom_casc bottom_casc ibp_eb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ 20 x reference, 200 uA slews the cascode lines
+XMleg_bottom bottom_leg ref_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=2 nf=22 ad=31.9 as=34.8 pd=226.4 ps=247 $ 22 x reference, 220 uA into the bottom replica
+XMleg_bottom_cc bottom_bias ibp_eb bottom_leg vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=0.5 nf=22 ad=31.9 as=34.8 pd=226.4 ps=247 $ cascode at a low density
+XMleg_bottom_casc bottom_casc_leg ref_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ 20 x reference, 200 uA slews the cascode lines
+XMleg_bottom_casc_cc bottom_casc ibp_eb bottom_casc_leg vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ cascode at a low density
 
 * bottom replica, 1/25
 XMrep_bottom_casc bottom_bias bottom_casc bottom_rep_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 1/25 of XMbottom_n_casc
@@ -101,19 +111,17 @@ XRcasc_bottom bottom_casc_source vss vss sky130_fd_pr__res_high_po_1p41 l=9.5 $ 
 
 * bottom_n, out of inn
 xfilt_bottom_n_casc vdd vss bottom_casc bottom_n_casc_gate vss sel_boost0 sel_boost0_b bias_filter length=500 units=32 $ 0.5 Mohm with 58 pF, 5.5 kHz
-xfilt_bottom_n_first vdd vss bottom_bias bottom_n_gate_mid vss sel_boost0 sel_boost0_b bias_filter length=500 units=8 $ 0.5 Mohm with 14.5 pF
-xfilt_bottom_n vdd vss bottom_n_gate_mid bottom_n_gate vss sel_boost0 sel_boost0_b bias_filter length=500 units=16 $ 0.5 Mohm with 29 pF
+xfilt_bottom_n vdd vss bottom_bias bottom_n_gate vss sel_boost0 sel_boost0_b bias_filter length=750 units=16 $ 0.75 Mohm with 29 pF, 7 kHz
 XRs_bottom_n1 bottom_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.54 $ four 160 ohm units in parallel, 0.22 V drop
 XRs_bottom_n2 bottom_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.54 $ four 160 ohm units in parallel, 0.22 V drop
 XRs_bottom_n3 bottom_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.54 $ four 160 ohm units in parallel, 0.22 V drop
 XRs_bottom_n4 bottom_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.54 $ four 160 ohm units in parallel, 0.22 V drop
-XMbottom_n bottom_n_mid bottom_n_gate bottom_n_source vss sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=100 ad=290 as=295.8 pd=2029 ps=2070 $ gm/Id 12 for a 0.12 V Vdsat
+XMbottom_n bottom_n_mid bottom_n_gate bottom_n_source vss sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=100 ad=290 as=295.8 pd=2029 ps=2070 $ gm/Id 12.5 for a 0.12 V Vdsat
 XMbottom_n_casc inn bottom_n_casc_gate bottom_n_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ wide for low Vdsat, the low end down to 0.6 V
 
 * bottom_p, out of inp
 xfilt_bottom_p_casc vdd vss bottom_casc bottom_p_casc_gate vss sel_boost1 sel_boost1_b bias_filter length=500 units=32 $ as bottom_n
-xfilt_bottom_p_first vdd vss bottom_bias bottom_p_gate_mid vss sel_boost1 sel_boost1_b bias_filter length=500 units=8 $ as bottom_n
-xfilt_bottom_p vdd vss bottom_p_gate_mid bottom_p_gate vss sel_boost1 sel_boost1_b bias_filter length=500 units=16 $ as bottom_n
+xfilt_bottom_p vdd vss bottom_bias bottom_p_gate vss sel_boost1 sel_boost1_b bias_filter length=750 units=16 $ as bottom_n
 XRs_bottom_p1 bottom_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.54 $ as bottom_n
 XRs_bottom_p2 bottom_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.54 $ as bottom_n
 XRs_bottom_p3 bottom_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.54 $ as bottom_n
@@ -132,7 +140,7 @@ XMoff_bottom_p_gate bottom_p_gate sel_on1_b vss vss sky130_fd_pr__nfet_g5v0d10v5
 XMoff_bottom_p_casc bottom_p_casc_gate sel_on1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps of the shared lines
-XMoff_ref_p ibp_eb en_hv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
+XMoff_ref_p ref_p en_hv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_top_bias top_bias en_hv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_ref_n ibn_eb en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_bottom_bias bottom_bias en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
