@@ -12,13 +12,21 @@ xchan vdd vccd vss iref en boost inp inn outp outn hoist_channel
 Vwake wake_request 0 pwl(0 0 {t_request} 0 {t_request + 200p} {vdd_dig})
 Vsig elem_p elem_sig 0
 
-* KLU and Gear integration for the sequencer's cells, as on the wake bench
-.option klu method=gear
+* Active power is specified at 3.3 V only. At any other supply the run ends after
+* the power-down window, before the wake request, to avoid 4 us of the waking
+* channel that no row reads.
+.csparam t_stop = {abs(vdd - 3.3) < 1e-3 ? 6u : 2.1u}
+
+* KLU and Gear integration for the sequencer's cells, as on the wake bench. Device
+* bypass moved i_pd_ua by 0.5% at most and p_active_mw by 0.02%, and saved 17% of the
+* CPU at tt and 25% at fast_hot. The wake benches run without it, because there it
+* moved the read-mode output by millivolts.
+.option klu method=gear bypass=1
 
 .control
 set num_threads=1
 save vsupply_vdd#branch vsupply_vccd#branch vdd_supply vccd_supply en boost
-tran 2n 6u 0 2n
+tran 2n $&t_stop 0 2n
 let i_vdd = -vsupply_vdd#branch
 let i_vccd = -vsupply_vccd#branch
 let i_total = i_vdd + i_vccd
@@ -32,12 +40,16 @@ wrdata power_tran.dat i_vdd i_vccd enable boost_level
 * power-down over 50 clock periods, after the reset
 meas tran i_pd avg i_total from=1u to=2u
 meas tran i_pd_vccd avg i_vccd from=1u to=2u
-meas tran p_active avg p_total from=5.5u to=6u
 let i_pd_ua = i_pd * 1e6
 let i_pd_vccd_ua = i_pd_vccd * 1e6
-let p_active_mw = p_active * 1e3
 echo "i_pd_ua = $&i_pd_ua"
 echo "i_pd_vccd_ua = $&i_pd_vccd_ua"
-echo "p_active_mw = $&p_active_mw"
+
+* read mode, 1.25 us after boost falls
+if t_stop > 5e-6
+  meas tran p_active avg p_total from=5.5u to=6u
+  let p_active_mw = p_active * 1e3
+  echo "p_active_mw = $&p_active_mw"
+end
 .endc
 .end

@@ -5,7 +5,11 @@
 
 * 50 MHz clock, rising edges at 10 ns + k * 20 ns
 Vclock clock_drive 0 pulse(0 {vdd_dig} 10n 200p 200p 9.8n 20n {clock_pulses})
-Rclock clock_drive clk 1k
+Rclock clock_drive clock_in 1k
+
+* The clock reaches the sequencer's pin through a kit buffer on vccd, so that the
+* charge of its clock pins comes from vccd and counts in the power-down current.
+xclock_buffer clock_in vss vss vccd vccd clk sky130_fd_sc_hd__clkbuf_1
 
 * power-on reset, released at 0.1 us between two clock edges
 Vreset reset_drive 0 pwl(0 0 0.1u 0 0.1002u {vdd_dig})

@@ -45,6 +45,8 @@ Rpace pace 0 1k
 * the default solver, and the deck runs no .noise, which KLU breaks. Gear
 * integration, because with the trapezoidal rule and steps of 1 to 2 ns the
 * flip-flops' internal nodes ring and the hold counter skipped counts at tt.
+* Device bypass stays off. With .option bypass=1 the read-mode op moved the output
+* from 0.22 to 1.57 mV at tt and the tone gain fell by 0.8 dB.
 .option klu method=gear
 
 .control

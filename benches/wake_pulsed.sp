@@ -31,7 +31,9 @@ Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} 320)
 Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace} {pace} {pace} {4 * pace} 260)
 Rpace pace 0 1k
 
-* KLU, as in the wake bench; the deck runs no .noise, which KLU breaks
+* KLU, as in the wake bench; the deck runs no .noise, which KLU breaks.
+* Device bypass stays off. With .option bypass=1 the read-mode op moved the output
+* from 0.22 to 1.64 mV at tt and to 63 mV at fast_hot, and the quiet window wandered.
 .option klu
 
 .control

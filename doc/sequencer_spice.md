@@ -8,7 +8,7 @@ The netlist holds 70 cells and 764 transistors: 13 dfrtp_1, the clock-gate latch
 |---|---|---|
 | vccd | supply | vccd, with VPWR and VPB of every cell |
 | vss | ground | vss, with VGND and VNB of every cell |
-| clk | input | 50 MHz, rising edges at 10 ns + k * 20 ns, through 1 kohm |
+| clk | input | 50 MHz, rising edges at 10 ns + k * 20 ns, through 1 kohm and a clkbuf_1 on vccd |
 | rst_n | input | bench power-on reset, released at 0.1 us, through 1 kohm |
 | wake | input | the wake request, through 1 kohm |
 | hold_cycles_7 to hold_cycles_0 | input | 100 (0110 0100), tied at the pins |
@@ -16,7 +16,7 @@ The netlist holds 70 cells and 764 transistors: 13 dfrtp_1, the clock-gate latch
 | boost | output | the channel's boost |
 | ready | output | open |
 
-signoff takes the cell from its `[[cell]]` entry in signoff/hoist.toml, whose `schematic` is the built file. It finds every sky130_fd_sc_hd cell under it in the kit's SPICE and simulates them with the corner's device models, as it does for our own cells. benches/sequencer.spice places the sequencer with its clock, reset and pins. The wake and power decks include the fixture as the other benches do, but drive neither en_drive nor boost_drive, so the fixture's 1 kohm resistors to en and boost carry no current and the sequencer's outputs drive the channel's pins directly.
+signoff takes the cell from its `[[cell]]` entry in signoff/hoist.toml, whose `schematic` is the built file. It finds every sky130_fd_sc_hd cell under it in the kit's SPICE and simulates them with the corner's device models, as it does for our own cells. benches/sequencer.spice places the sequencer with its clock, reset and pins. The bench clock reaches clk through a sky130_fd_sc_hd__clkbuf_1 powered from vccd, as a clock driver on the chip would, so the charge of the sequencer's clock pins is drawn from vccd and counted in the power-down current. The buffer delays the clock edges by about 0.25 ns. The wake and power decks include the fixture as the other benches do, but drive neither en_drive nor boost_drive, so the fixture's 1 kohm resistors to en and boost carry no current and the sequencer's outputs drive the channel's pins directly.
 
 ## Timing
 
@@ -47,14 +47,32 @@ A whole wake run with the clock stopped takes about 580 s (tt, slow_hot and fast
 
 Both decks use `.option klu method=gear`. KLU factors the larger matrix about five times faster than the default solver, and neither deck runs .noise, which KLU breaks. Gear integration is needed because with the trapezoidal rule at steps of 1 to 2 ns the flip-flops' nodes ring from step to step, and the hold counter skipped counts at tt (see the design failures). Gear changed the channel's figures very little. On the wake bench at fast_hot with the schematic netlist, release_error was 1.524 mV with the trapezoidal rule and 1.496 mV with Gear, and read_gain_db was 28.94 dB in both.
 
+Device bypass is off in ngspice unless a deck sets `.option bypass=1`. With it, a transistor keeps its last model evaluation (currents, conductances and charges) while every terminal voltage has moved by less than reltol of its value plus vntol and its predicted current by less than reltol plus abstol. We tried it on every long transient, against runs without it on the schematic netlist:
+
+| Bench and corner | Figure | Without bypass | With bypass |
+|---|---|---|---|
+| wake, tt | out_read_mv | 0.2205 | 1.573 |
+| wake, tt | release_error_mv | 1.297 | 1.385 |
+| wake, tt | read_gain_db | 31.31 | 30.49 |
+| wake, tt | t_en_rise_us, t_boost_fall_us | 0.25107, 2.2508 | 0.25082, 2.2508 |
+| wake_pulsed, tt | t_wake_us, release_error_mv | 2.05, 1.283 | 58.87, 6.274 |
+| wake_pulsed, fast_hot | out_read_mv, release_error_mv | 0.2167, 1.867 | 63.01, 66.64 |
+| model, tt | t_wake_spice_us | 2.05 | 32.79 |
+| power, tt | i_pd_ua, p_active_mw | 1.8837, 56.450 | 1.8834, 56.438 |
+| power, fast_hot | i_pd_ua | 2.3023 | 2.3128 |
+
+A bypassed transistor keeps a current that may be off by reltol of its value, up to 4 uA in a 4 mA device of the front end, and at the channel's gain that is millivolts at the output. At tt the wake output with bypass sits up to 4.9 mV off zero in the last 0.25 us of boost and wanders up to 3.9 mV from its read-mode value over the quiet window, against 0.14 and 0.13 mV without it. So bypass is off on the wake, pulsed wake and model benches. The power bench keeps it, because its figures are supply-current averages that moved by 0.5% at most, and it saved 17% of the CPU of a tt run (397 against 476 s, both runs at once on the same machine) and 25% at fast_hot.
+
 ## Power-down current
 
-| Corner (power bench, extracted core) | i_pd_ua | vccd share, uA | p_active_mw |
-|---|---|---|---|
-| fast_hot | 1.567 | 1.507 | 65.91 |
-| tt | 1.067 | 1.067 | 56.49 |
+| Corner (power bench, schematic) | i_pd_ua | vccd share, uA | clock buffer and pins, uA | p_active_mw |
+|---|---|---|---|---|
+| fast_hot | 2.313 | 2.240 | 0.73 | not run |
+| tt | 1.883 | 1.882 | 0.82 | 56.44 |
 
-The power bench runs the shared timing 2 us later: the wake request rises at 2.2 us, bias_en and boost at the 2.25 us edge, and boost falls at 4.25 us. Power-down current is the average from 1 to 2 us, 50 clock periods after the reset, and active power the average from 5.5 to 6 us. The vccd current is the sequencer's, since the level shifters draw none in either state. At fast_hot it is 1.5 uA against the 5 uA budget, because only the two synchroniser flip-flops, the latch and the gate see the clock while wake is low. In read mode, with all 13 flip-flops clocked, vccd draws about 10 uA at fast_hot.
+The power bench runs the shared timing 2 us later: the wake request rises at 2.2 us, bias_en and boost at the 2.25 us edge, and boost falls at 4.25 us. Power-down current is the average from 1 to 2 us, 50 clock periods after the reset, and active power the average from 5.5 to 6 us. The vccd current is the sequencer's and its clock buffer's, since the level shifters draw none in either state. At fast_hot it is 2.24 uA against the 5 uA budget, because only the two synchroniser flip-flops, the latch and the gate see the clock while wake is low. The clock buffer column is the rise over the same run without bypass and with the clock driven straight from the bench source. At fast_hot it equals the charge of the 7.5 fF of clock pins at 1.95 V and 50 MHz (0.73 uA), and at tt the buffer's own switching takes it above the pins' 0.68 uA. In read mode, with all 13 flip-flops clocked, vccd draws about 10 uA at fast_hot.
+
+Active power is specified at 3.3 V, so the deck runs to 6 us only at that supply. At any other supply, fast_hot included, .csparam sets the stop time to 2.1 us, after the power-down window and before the wake request, and the deck prints no p_active_mw. That cut the fast_hot run from 387 to 124 s of CPU (schematic, without bypass), and to about 90 s with bypass. Note that `signoff sim ... power --corner tt,fast_hot` then reports power_active as not measured at fast_hot, because --corner replaces each row's own corners. Without --corner each row keeps its own, and both rows are met (power_active 56.44 mW at tt, current_pd 2.313 uA at fast_hot).
 
 ## Mismatch samples and CI time
 
