@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff layout sequencer test sim wake-mismatch logic flow crossed plots pending clean
+.PHONY: all signoff layout layout-rc sequencer test sim wake-mismatch logic flow crossed plots pending clean
 
 all: signoff
 
@@ -26,6 +26,29 @@ build/layout/input_stage.spice: build/layout/input_stage.gds layout/extract.tcl 
 	@test -s build/layout/extract/input_stage.raw.spice || { tail -20 build/layout/extract.log; exit 1; }
 	{ grep '^\.subckt input_stage ' netlist/input_stage.spice; \
 	  sed -E 's/ M=([0-9]+)$$/ m=\1 mult=\1/' build/layout/extract/input_stage.raw.spice; \
+	  echo '.ends input_stage'; } > $@
+
+# The core extracted with wire resistance, and the ac, noise and cmrr benches at tt on it
+# beside the same benches on the capacitance-only extraction. The configuration for the
+# resistance run is a copy of signoff/hoist.toml written into build/layout.
+RC_BENCHES := ac noise cmrr
+
+layout-rc: build/layout/input_stage_rc.spice
+	sed 's#build/layout/input_stage.spice#build/layout/input_stage_rc.spice#' signoff/hoist.toml > build/layout/hoist_rc.toml
+	status=0; \
+	signoff sim build/layout/hoist_rc.toml $(RC_BENCHES) --corner tt --samples 0 -j 3 --out build/layout/rc_sim \
+		> build/layout/rc_sim.log 2>&1 || status=1; cat build/layout/rc_sim.log; \
+	signoff sim signoff/hoist.toml $(RC_BENCHES) --corner tt --samples 0 -j 3 --out build/layout/c_sim \
+		> build/layout/c_sim.log 2>&1 || status=1; cat build/layout/c_sim.log; \
+	exit $$status
+
+build/layout/input_stage_rc.spice: build/layout/input_stage.gds layout/extract_rc.tcl netlist/input_stage.spice
+	rm -rf build/layout/rc
+	mkdir -p build/layout/rc
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_rc.tcl > build/layout/rc/extract.log 2>&1 < /dev/null
+	@test -s build/layout/rc/input_stage.raw.spice || { tail -20 build/layout/rc/extract.log; exit 1; }
+	{ grep '^\.subckt input_stage ' netlist/input_stage.spice; \
+	  grep -v '^\.subckt\|^\.ends' build/layout/rc/input_stage.raw.spice; \
 	  echo '.ends input_stage'; } > $@
 
 # the wake sequencer on the kit's standard cells, as a SPICE subcircuit for the wake and power benches

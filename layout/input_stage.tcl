@@ -5,8 +5,8 @@ set pair        {w 16 l 0.5 nf 25 units 8}  ;# in two rows of four a side
 set cascode     {w 16 l 0.5 nf 5 units 5}
 set sink        {w 20 l 0.5 nf 25 units 4}
 set sink_casc   {w 20 l 0.5 nf 25 units 2}
-set inject      {w 8 l 1 nf 25 units 2}
-set inject_casc {w 8 l 0.5 nf 5 units 5}
+set inject      {w 16 l 1 nf 25 units 4}
+set inject_casc {w 12 l 0.5 nf 10 units 5}
 set load        {w 5.73 l 16.8 units 4}
 set sink_res    {w 5.73 l 2.25 units 4}
 set inject_res  {w 2.85 l 3.13 units 2}
@@ -28,7 +28,17 @@ load input_stage
 snap internal
 set row_gap 3.0
 
-# column of each net on metal4, right of the rows
+# Column of each net on metal4. The rows all begin at the left, so the supplies and
+# the nets that join rows outside the deep n-well have their columns there, on short
+# straps. Run out to the right, the sink_source straps added 9 ohm to the sinks'
+# 50 ohm of degeneration. The nets of the rows in the deep n-well go right, clear of
+# the gate joins at its left edge. A left slot holds one net below the deep n-well
+# and one above it.
+set left_slots {vdd vss {sink_p_source inject_p_source} {sink_n_source inject_n_source}
+    {sink_p_mid inject_p_mid} {sink_n_mid inject_n_mid}}
+set left_width 8.0
+set left_pitch 10.0
+set left_x -10.0
 set column_nets {vss vdd inp inn drain_p drain_n x y sink_p_mid sink_n_mid \
     sink_p_source sink_n_source inject_p_mid inject_n_mid inject_p_source inject_n_source}
 set column_width 5.0
@@ -73,24 +83,40 @@ proc band {net x0 x1 y0 y1 {m2 1}} {
         rect via2 [expr {$x0 + 0.3}] [expr {$y0 + 0.15}] [expr {$x1 - 0.3}] [expr {$y1 - 0.15}]
     }
     rect m3 $x0 $y0 $x1 $y1
-    lappend straps [list band $net $x1 $y0 $y1]
+    lappend straps [list band $net [list $x0 $x1] $y0 $y1]
     set right_edge [expr {max($right_edge, $x1)}]
 }
 
-# metal1 point tied up to a net's column through every via
-proc tie {net x y} {
+# metal1 point tied up to a net's column through every via, running out on
+# metal1 or, where it must cross a metal1 ring, on metal2
+proc tie {net x y {layer m1}} {
     global straps
-    lappend straps [list tie $net $x [expr {$y - 1.0}] [expr {$y + 1.0}]]
+    lappend straps [list tie $net $x [expr {$y - 1.0}] [expr {$y + 1.0}] $layer]
+}
+
+proc left_slot {net} {
+    global left_slots
+    set index 0
+    foreach slot $left_slots {
+        if {$net in $slot} {return $index}
+        incr index
+    }
+    return -1
 }
 
 proc column_left {net} {
-    global column_nets column_x column_pitch
-    return [expr {$column_x + $column_pitch * [lsearch $column_nets $net]}]
+    global column_nets column_x column_pitch left_x left_pitch
+    set slot [left_slot $net]
+    if {$slot >= 0} {return [expr {$left_x - $left_pitch * ($slot + 1)}]}
+    set index [llength [lmap other [lrange $column_nets 0 [lsearch $column_nets $net]] {
+        if {[left_slot $other] >= 0} continue; set other}]]
+    return [expr {$column_x + $column_pitch * ($index - 1)}]
 }
 
 proc column_right {net} {
-    global column_width
-    return [expr {[column_left $net] + $column_width}]
+    global column_width left_width
+    set width [expr {[left_slot $net] >= 0 ? $left_width : $column_width}]
+    return [expr {[column_left $net] + $width}]
 }
 
 proc unit_order {units} {
@@ -209,7 +235,7 @@ proc res_row {device size common nets side y_bottom} {
     set l [dict get $size l]
     set order [unit_order [dict get $size units]]
     set count [string length $order]
-    set cell [magic::gencell_makecell sky130::$device w $w l $l nx $count viagr 100]
+    set cell [magic::gencell_makecell sky130::$device w $w l $l nx $count viagr 100 viagl 100]
     lassign [half_size $cell] half_width half_height
 
     # The strap on the common ends carries both sides' current, so it runs on
@@ -240,6 +266,8 @@ proc res_row {device size common nets side y_bottom} {
     set lo [expr {min($common_y0, $common_y1)}]
     set hi [expr {max($common_y0, $common_y1)}]
     band $common 0 $x_right $lo $hi
+    global common_bands
+    dict lappend common_bands $common [expr {($lo + $hi) / 2.0}]
     set lo [expr {min($pad_y0, $common_y1)}]
     set hi [expr {max($pad_y0, $common_y1)}]
 
@@ -277,12 +305,13 @@ proc res_row {device size common nets side y_bottom} {
 
     # ring to vss, at mid height or on the common band when that is vss
     set tie_y [expr {$common eq "vss" ? ($lo + $hi) / 2.0 : $y}]
-    tie vss [expr {$half_width + $ring_x - 0.115}] $tie_y
+    tie vss [expr {$half_width - $ring_x + 0.115}] $tie_y
     set top [expr {$y + $half_height + ($side eq "above" ? $band_span : $strap_extra)}]
     return [list $x_right $top]
 }
 
 set pocket_boxes {}
+set common_bands {}
 set straps {}
 set right_edge 0.0
 
@@ -303,9 +332,11 @@ lassign [mos_row sky130_fd_pr__nfet_g5v0d10v5 $sink_casc \
      B {drain inn source sink_n_mid gate sink_casc_gate gate_side top body vss}} \
     {vss vss} $y] width y
 
-# pair and cascodes in isolated p-wells inside one deep n-well
+# pair and cascodes in isolated p-wells inside one deep n-well, which a vss
+# p-tap ring surrounds
 set dnwell_margin 5.0
-set y [expr {$y + $row_gap + $dnwell_margin + 2.0}]
+set ptap_space 2.0
+set y [expr {$y + $row_gap + $ptap_space + 0.6 + $dnwell_margin}]
 set dnwell_y0 [expr {$y - $dnwell_margin}]
 # two pair rows, the second mirrored, so each side is centred in both axes
 set pair_top {}
@@ -343,9 +374,15 @@ set dnwell_x1 [expr {$width + $dnwell_margin}]
 rect dnwell $dnwell_x0 $dnwell_y0 $dnwell_x1 $dnwell_y1
 box values [expr {($dnwell_x0 + $dnwell_x1) / 2.0}]um [expr {($dnwell_y0 + $dnwell_y1) / 2.0}]um \
     [expr {($dnwell_x0 + $dnwell_x1) / 2.0}]um [expr {($dnwell_y0 + $dnwell_y1) / 2.0}]um
+# Both rings are contacted on every side. Their top and bottom rows of
+# vias stop short of the corners, where they would meet the side rows.
 sky130::guard_ring [expr {$dnwell_x1 - $dnwell_x0 - 3.0}] [expr {$dnwell_y1 - $dnwell_y0 - 3.0}] \
     [dict merge $sky130::ruleset {plus_diff_type mvnsd plus_contact_type mvnsc \
-        sub_type nwell guard_sub_surround 0.33 viagr 100 viagl 0 viagt 0 viagb 0}]
+        sub_type nwell guard_sub_surround 0.33 viagr 100 viagl 100 viagt 90 viagb 90}]
+sky130::guard_ring [expr {$dnwell_x1 - $dnwell_x0 + 2 * (0.6 + $ptap_space)}] \
+    [expr {$dnwell_y1 - $dnwell_y0 + 2 * (0.6 + $ptap_space)}] \
+    [dict merge $sky130::ruleset {plus_diff_type mvpsd plus_contact_type mvpsc \
+        viagr 100 viagl 100 viagt 90 viagb 90}]
 property FIXED_BBOX {}
 rect nwell [expr {$dnwell_x0 - 0.6}] [expr {$dnwell_y0 - 0.6}] \
     [expr {$dnwell_x1 + 0.6}] [expr {$dnwell_y1 + 0.6}]
@@ -354,7 +391,10 @@ foreach b $pocket_boxes {
     lassign $b x0 y0 x1 y1
     rect pwell [expr {$x0 - 1.0}] [expr {$y0 - 1.0}] [expr {$x1 + 1.0}] [expr {$y1 + 1.0}]
 }
-tie vdd [expr {$dnwell_x1 - 1.5 - 0.115}] [expr {[lindex $pair_top 0] + 3.0}]
+# The deep n-well's only tie to vdd is this strap, and a break in it leaves the well
+# floating without any LVS error. The extraction must show no dw_ node.
+tie vdd [expr {$dnwell_x0 + 1.5}] [expr {[lindex $pair_top 0] + 3.0}] m2
+tie vss [expr {$dnwell_x0 - 0.6 - $ptap_space + 0.115}] [expr {[lindex $pair_top 1] + 3.0}]
 
 # loads, injection and its resistors, upward
 set y [expr {$dnwell_y1 + 0.6 + 4.5}]
@@ -375,19 +415,34 @@ set y [expr {$y + 4.5}]
 lassign [res_row sky130_fd_pr__res_high_po_2p85 $inject_res vdd \
     {inject_p_source inject_n_source} below $y] width y
 
-# straps out to the columns right of the widest row, then the columns
+# straps out to the columns, then the columns
 set column_x [expr {$right_edge + 10.0}]
 foreach strap $straps {
-    lassign $strap kind net x y0 y1
+    lassign $strap kind net x y0 y1 layer
+    set x0 [column_left $net]
     set x1 [column_right $net]
+    set left [expr {$x0 < 0}]
     if {$kind eq "band"} {
-        rect m3 $x $y0 $x1 $y1
+        if {$left} {
+            rect m3 $x0 $y0 [lindex $x 0] $y1
+        } else {
+            rect m3 [lindex $x 1] $y0 $x1 $y1
+        }
     } else {
-        set cx0 [expr {[column_left $net] + 0.4}]
+        set cx0 [expr {$x0 + 0.4}]
         set cx1 [expr {$x1 - 0.4}]
-        rect m1 $x $y0 $x1 $y1
-        rect m2 $cx0 $y0 $cx1 $y1
-        rect via1 [expr {$cx0 + 0.2}] [expr {$y0 + 0.2}] [expr {$cx1 - 0.2}] [expr {$y1 - 0.2}]
+        set far [expr {$left ? $cx0 : $cx1}]
+        if {$layer eq "m1"} {
+            rect m1 $x $y0 [expr {$left ? $x0 : $x1}] $y1
+            rect m2 $cx0 $y0 $cx1 $y1
+            rect via1 [expr {$cx0 + 0.2}] [expr {$y0 + 0.2}] [expr {$cx1 - 0.2}] [expr {$y1 - 0.2}]
+        } else {
+            set pad [expr {$left ? -0.2 : 0.2}]
+            rect m1 [expr {$x - 0.5 + $pad}] $y0 [expr {$x + 0.5 + $pad}] $y1
+            rect via1 [expr {$x - 0.3 + $pad}] [expr {$y0 + 0.2}] [expr {$x + 0.3 + $pad}] [expr {$y1 - 0.2}]
+            rect m2 [expr {$x - 0.5 + $pad}] $y0 [expr {$x + 0.5 + $pad}] $y1
+            rect m2 $x $y0 $far $y1
+        }
         rect via2 [expr {$cx0 + 0.2}] [expr {$y0 + 0.2}] [expr {$cx1 - 0.2}] [expr {$y1 - 0.2}]
         rect m3 $cx0 $y0 $cx1 $y1
     }
@@ -407,10 +462,16 @@ foreach net $column_nets {
     rect m4 $x0 $low $x1 $high
 }
 
-# ports on the columns
+# Ports on the columns. vdd is labelled halfway between the load band and the
+# injection resistor band, so that the supply lands where its two 4 mA halves split.
 foreach net {vdd vss inp inn x y} {
     set x0 [column_left $net]
     lassign [lindex $attach($net) 0] y0 y1
+    if {$net eq "vdd"} {
+        set middle [expr {[tcl::mathop::+ {*}[dict get $common_bands vdd]] / 2.0}]
+        set y0 [expr {$middle - 1.0}]
+        set y1 [expr {$middle + 1.0}]
+    }
     box values ${x0}um ${y0}um [column_right $net]um ${y1}um
     label $net c m4
 }
