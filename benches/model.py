@@ -134,7 +134,7 @@ def noise_group(device, roles):
     if top == "xinput" and len(parts) > 1:
         return roles.get(parts[1], "input stage, other")
     return {"xelement": "element bias", "xinput_bias": "input stage bias", "xbias": "bias generator",
-            "xservo": "servo", "xsecond": "second stage"}.get(top, "fixture")
+            "xmid": "midpoint reference", "xservo": "servo", "xsecond": "second stage"}.get(top, "fixture")
 
 
 # decks
@@ -152,7 +152,8 @@ class Decks:
         with open(FIXTURE) as handle:
             self.fixture = handle.read()
         self.ports = {cell: subckt_ports(self.cells, cell) for cell in
-                      ("bias_gen", "element_bias", "input_bias", "input_stage", "servo_ota", "second_stage")}
+                      ("bias_gen", "element_bias", "input_bias", "input_stage", "servo_ota", "second_stage",
+                       "midpoint_ref")}
 
     def start(self, title, extra=()):
         return [title, f".include {self.header}", f".include {self.netlist}"] + list(extra)
@@ -168,6 +169,7 @@ class Decks:
 
     def front_cells(self):
         return [place("xbias", "bias_gen", self.ports["bias_gen"]),
+                place("xmid", "midpoint_ref", self.ports["midpoint_ref"]),
                 place("xelement", "element_bias", self.ports["element_bias"]),
                 place("xinput_bias", "input_bias", self.ports["input_bias"]),
                 place("xinput", "input_stage", self.ports["input_stage"])]

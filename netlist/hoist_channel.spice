@@ -7,10 +7,11 @@ xshift_en vdd vccd vss en en_hv en_hv_b level_shift
 xshift_boost vdd vccd vss boost boost_hv boost_hv_b level_shift
 
 xbias vdd vss iref en_hv en_hv_b ibn_eb ibp_eb ibn_is ibp_is ibn_ota ibn_ss bias_gen
+xmid vdd vss en_hv en_hv_b boost_hv boost_hv_b vcm midpoint_ref
 
 * signal path
 xelement vdd vss inp inn ibn_eb ibp_eb en_hv en_hv_b boost_hv boost_hv_b element_bias
-xinput_bias vdd vss inp inn vcm ibn_is ibp_is en_hv en_hv_b boost_hv boost_hv_b
+xinput_bias vdd vss inp inn ibn_is ibp_is en_hv en_hv_b boost_hv boost_hv_b
 + sink_gate sink_casc_gate inject_gate inject_casc_gate pair_casc_gate_p pair_casc_gate_n input_bias
 xinput vdd vss inp inn g1 g2 x y
 + sink_gate sink_casc_gate inject_gate inject_casc_gate pair_casc_gate_p pair_casc_gate_n input_stage

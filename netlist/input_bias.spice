@@ -1,6 +1,6 @@
-* Hoist input stage bias: mirror legs, replicas, filters, vcm reference and power-down clamps
+* Hoist input stage bias: mirror legs, replicas, filters and power-down clamps
 
-.subckt input_bias vdd vss inp inn vcm ibn_is ibp_is en_hv en_hv_b boost_hv boost_hv_b
+.subckt input_bias vdd vss inp inn ibn_is ibp_is en_hv en_hv_b boost_hv boost_hv_b
 + sink_gate sink_casc_gate inject_gate inject_casc_gate pair_casc_gate_p pair_casc_gate_n
 
 * reference diodes
@@ -10,7 +10,6 @@ XMref_p ibp_is ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 
 * bias legs
 XMleg_sink sink_bias ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ 16 x reference, 160 uA into the sink replica
 XMleg_sink_casc sink_casc ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ 20 x reference, 200 uA slews the 29 pF cascode line
-XMleg_vcm vcm_bias ibp_is vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 4 x reference, 40 uA, two XM1 fingers
 XMleg_inject inject_bias ibn_is vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 x reference, 80 uA into the injection replica
 XMleg_inject_casc inject_casc ibn_is vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 5 x reference, 50 uA
 
@@ -56,17 +55,6 @@ XRcasc_pair_n pair_casc_source_n inn vss sky130_fd_pr__res_high_po_1p41 l=25 $ 0
 xfilt_pair_casc_gate_p vdd vss pair_casc_p pair_casc_gate_p inp boost_hv boost_hv_b bias_filter length=2000 units=1 $ 2 Mohm with 1.8 pF, 44 kHz
 xfilt_pair_casc_gate_n vdd vss pair_casc_n pair_casc_gate_n inn boost_hv boost_hv_b bias_filter length=2000 units=1 $ 2 Mohm with 1.8 pF, 44 kHz
 
-* common-mode reference
-* The midpoint is set near 0.9 V at tt rather than 0.8 V, because the sinks at inn need about
-* 0.3 V across their cascodes to get any output resistance from these devices. At the hot
-* corners inn falls to 0.65 to 0.7 V, and the inn side's lower output resistance then sets
-* how much of a common-mode move reaches x - y. The midpoint rises with the poly resistance,
-* so at 3.0 V with high resistance it is the PMOS stacks above inp and above the XM1 drain
-* that run short. That is why XM1 and XM2 get only 0.3 V of drain-source voltage.
-XMrep_pair vcm_bias vcm_bias vcm_source vcm_source sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ two fingers of XM1 at its own density
-XRvcm vcm_source vss vss sky130_fd_pr__res_high_po_1p41 l=96 $ 0.91 V at 40 uA, element midpoint
-xfilt_vcm vdd vss vcm_bias vcm vss boost_hv boost_hv_b bias_filter length=1000 units=2 $ 1 Mohm with 3.6 pF, 44 kHz
-
 * sink gate filter
 xfilt_sink vdd vss sink_bias sink_gate vss boost_hv boost_hv_b bias_filter length=750 units=16 $ 0.75 Mohm with 29 pF, 7 kHz, large against the gate capacitance of both sinks
 
@@ -80,8 +68,6 @@ XMoff_sink_gate sink_gate en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 XMoff_sink_casc sink_casc_gate en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_pair_casc_p pair_casc_gate_p en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_pair_casc_n pair_casc_gate_n en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
-XMoff_vcm_bias vcm_bias en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
-XMoff_vcm vcm en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_ref_p ibp_is en_hv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_inject_bias inject_bias en_hv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only
 XMoff_inject_gate inject_gate en_hv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, leakage only

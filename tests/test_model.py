@@ -347,13 +347,14 @@ def test_input_stage_roles_of_an_extracted_netlist():
     assert roles["x2"] == "input stage, other"
     assert bench.noise_group("xinput.x4", roles) == "input pair M1, M2"
     assert bench.noise_group("xelement.xmtop", roles) == "element bias"
+    assert bench.noise_group("xmid.xcore.xmpa", roles) == "midpoint reference"
     assert bench.noise_group("rflex_p", roles) == "fixture"
 
 
 def cells_text():
     text = ""
     for cell in ("bias_gen", "bias_filter", "element_bias", "input_bias", "input_stage", "servo_ota",
-                 "second_stage", "level_shift"):
+                 "second_stage", "level_shift", "midpoint_core", "midpoint_ref"):
         with open(os.path.join(ROOT, "netlist", f"{cell}.spice")) as handle:
             text += handle.read()
     return text

@@ -9,11 +9,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 from stab import logical_lines  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BLOCKS = ["bias_gen", "bias_filter", "element_bias", "input_bias", "input_stage", "servo_ota", "second_stage", "level_shift"]
+BLOCKS = ["bias_gen", "bias_filter", "element_bias", "input_bias", "input_stage", "servo_ota", "second_stage", "level_shift",
+          "midpoint_core", "midpoint_ref"]
 KIT_DEVICES = {
     "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__cap_mim_m3_1",
     "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_0p69", "sky130_fd_pr__res_high_po_1p41",
-    "sky130_fd_pr__res_high_po_2p85", "sky130_fd_pr__res_high_po_5p73",
+    "sky130_fd_pr__res_high_po_2p85", "sky130_fd_pr__res_high_po_5p73", "sky130_fd_pr__pnp_05v5_W3p40L3p40",
 }
 MOSFETS = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"}
 
