@@ -19,8 +19,8 @@ XR0 b e2 vss sky130_fd_pr__res_high_po_1p41 l=53.8 $ 12.7 kohm, the PTAT 4.4 uA
 
 * XR1B is 3% shorter than XR1A. Until the PNPs conduct, a then sits above b by 3% of the
 * branch drop, which is larger than the amplifier's offset, and the loop can only drive up.
-* With equal resistors a and b were equal there, and a 1 mV offset held the core at a third
-* of its current in .op.
+* Without the start-up and with equal resistors, a and b were equal there, and a 1 mV offset
+* held the core at a third of its current in .op.
 XR1B b vss vss sky130_fd_pr__res_high_po_1p41 l=532.5 $ 123 kohm
 
 * amplifier

@@ -366,6 +366,7 @@ def test_block_decks_place_the_servo_by_its_own_ports(tmp_path):
     decks = bench.Decks("header.spice", str(cells), 3.3, 1.8)
     release = decks.release()
     assert "xservo vdd vss x y g1 g2 g1 g2 vcm ibn_ota en_hv en_hv_b boost_hv boost_hv_b servo_ota" in release
+    assert "xmid vdd vss en_hv en_hv_b boost_hv boost_hv_b vcm midpoint_ref" in release
     servo = decks.servo(2.8, 1.8, 0.22)
     assert "Vg1 g1_hold 0 1.91" in servo
     assert "Vboost_hv boost_hv 0 3.3" in servo
