@@ -10,8 +10,9 @@ LISTED = 15
 # the sum of the contributions must give the total this closely
 SUM_TOLERANCE = 1e-6
 
-RESISTOR_GENERATORS = ("_thermal", "_1overf")
-KIT_INTERNALS = re.compile(r"^(msky130_fd_pr__\w+|x0|rbody|rhead)$")
+# generators that ngspice names after their device's own sum: a resistor's, and the PNP's
+GENERATOR_SUFFIXES = ("_thermal", "_1overf", "_ib", "_ic", "_rb", "_rc", "_re")
+KIT_INTERNALS = re.compile(r"^([mq]sky130_fd_pr__\w+|x0|rbody|rhead)$")
 
 
 class NoiseSummaryError(Exception):
@@ -50,7 +51,7 @@ def read_summary(path, frequency=FREQUENCY):
 
 def generator_of(name, names):
     """The device sum that a generator (M.id, R_thermal) belongs to, or None for a device's own sum."""
-    for suffix in RESISTOR_GENERATORS:
+    for suffix in GENERATOR_SUFFIXES:
         if name.endswith(suffix) and name[:-len(suffix)] in names:
             return name[:-len(suffix)]
     parent, dot, _ = name.rpartition(".")
@@ -61,7 +62,7 @@ def generator_of(name, names):
 
 def device_name(name):
     """Instance path of a contribution, without the kit's own inner elements."""
-    for prefix in ("onoise.m.", "onoise_r.", "onoise."):
+    for prefix in ("onoise.m.", "onoise_r.", "onoise_q.", "onoise."):
         if name.startswith(prefix):
             name = name[len(prefix):]
             break

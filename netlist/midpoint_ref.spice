@@ -11,6 +11,10 @@ xcore vdd vss en_hv en_hv_b amp amp vcm_bias midpoint_core
 * XMrep_pair matches XM1's gate-source voltage, so the element midpoint sits near
 * vcm_source. The replica's current follows 1/R while XM1's comes from the reference, so the
 * midpoint runs 14 to 32 mV below vcm_source, furthest with high poly resistance.
+* The sinks at inn need about 0.3 V across their cascodes for any output resistance. At this
+* midpoint the element's bottom cascode and the stage's inn sink cascode keep only 20 and
+* 35 mV above saturation at fast_cold, and CMRR there falls to 41.6 dB in the worst of 30
+* samples, against 53.7 dB with the fixed leg's 1.02 V.
 XMrep_pair vcm_bias vcm_bias vcm_source vcm_source sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ two fingers of XM1 at its own density
 XRvcm vcm_source vss vss sky130_fd_pr__res_high_po_1p41 l=89 $ 20.8 kohm, 0.842 V at 40.5 uA for a 0.82 V midpoint
 

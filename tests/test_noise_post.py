@@ -102,3 +102,11 @@ def test_summary_without_contributors_fails(tmp_path):
     path.write_text("frequency frequency inoise_spectrum onoise_spectrum\n1e7 1e7 1e-18 1e-15\n")
     with pytest.raises(NoiseSummaryError, match="pts_per_summary"):
         contributions(read_summary(str(path)))
+
+
+def test_pnp_generators_add_to_their_device_once():
+    order, devices, generators, total = ranked("noise_summary_pnp.dat")
+    assert order == [M1, "xchan.xmid.xcore.xq2"]
+    assert devices["xchan.xmid.xcore.xq2"] == pytest.approx(2e-16, rel=1e-9)
+    assert total == pytest.approx(6e-16, rel=1e-9)
+    assert generators["onoise_q.xchan.xmid.xcore.xq2.qsky130_fd_pr__pnp_05v5_w3p40l3p40_ic"] == pytest.approx(1e-16)
