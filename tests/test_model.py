@@ -347,13 +347,14 @@ def test_input_stage_roles_of_an_extracted_netlist():
     assert roles["x2"] == "input stage, other"
     assert bench.noise_group("xinput.x4", roles) == "input pair M1, M2"
     assert bench.noise_group("xelement.xmtop", roles) == "element bias"
+    assert bench.noise_group("xmid.xcore.xmpa", roles) == "midpoint reference"
     assert bench.noise_group("rflex_p", roles) == "fixture"
 
 
 def cells_text():
     text = ""
     for cell in ("bias_gen", "bias_filter", "element_bias", "input_bias", "input_stage", "servo_ota",
-                 "second_stage", "level_shift"):
+                 "second_stage", "level_shift", "midpoint_core", "midpoint_ref"):
         with open(os.path.join(ROOT, "netlist", f"{cell}.spice")) as handle:
             text += handle.read()
     return text
@@ -365,6 +366,7 @@ def test_block_decks_place_the_servo_by_its_own_ports(tmp_path):
     decks = bench.Decks("header.spice", str(cells), 3.3, 1.8)
     release = decks.release()
     assert "xservo vdd vss x y g1 g2 g1 g2 vcm ibn_ota en_hv en_hv_b boost_hv boost_hv_b servo_ota" in release
+    assert "xmid vdd vss en_hv en_hv_b boost_hv boost_hv_b vcm midpoint_ref" in release
     servo = decks.servo(2.8, 1.8, 0.22)
     assert "Vg1 g1_hold 0 1.91" in servo
     assert "Vboost_hv boost_hv 0 3.3" in servo
