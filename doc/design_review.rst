@@ -177,3 +177,162 @@ wake deck run over a 60 us quiet window. Its findings and what covers them:
        figure is not lowered.
      - ``noise_negative_count`` and the contributor list in the noise
        bench's log; ``tests/test_noise_post.py``.
+
+Review of the built channel
+---------------------------
+
+The signed-off channel was read again as netlists, layout and waveforms, with
+operating points at the worst corners, a set of integrator cases (short
+power-downs, heads of 30 and 50 ohm, supply ripple, large signals, a supply
+ramp) and an audit of the benches. Its findings changed the plan for the bias
+reversal and the faster wake-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - ff, 3.0 V, 85 C, high poly resistance: the midpoint was 40 uA through
+       poly, so it sat at 1.047 V there and 0.758 V at slow_hot, and the PMOS
+       stacks above inp ran short of headroom (CMRR 40.2 dB, worst of 30).
+     - medium
+     - The midpoint comes from ``midpoint_ref``: a bandgap ratio of a PTAT
+       and a CTAT current (the kit's parasitic PNPs) dropped across the same
+       poly as the replica's resistor, with its own start-up. It sits at
+       0.81 to 0.83 V at every corner and crossing.
+     - Rows ``midpoint`` (both directions), ``midpoint_start`` and
+       ``midpoint_stability`` at every corner; the CMRR rows.
+   * - B2
+     - tt, read mode: the injection sources ran at -23 and -13 mV of
+       vds - vdsat (-180 mV at slow_hot), their replica too.
+     - medium
+     - Main devices four times and cascodes three times wider, cascode gate
+       lower. At least 181 mV of margin at every locked corner. The drawn
+       core's injection rows were redrawn.
+     - The datasheet's operating-point table; ``signoff/input_stage.toml``
+       (DRC, LVS and the extracted core in every bench).
+   * - B3
+     - fast_hot, seed 4, 10 MHz: 49.8 dB of supply rejection, set by the
+       one-sided top source (106 uA per volt of vdd at tt).
+     - medium
+     - The top sources' gate and cascode lines follow vdd through larger
+       filter capacitors to vdd, a two-section gate filter and a 200 uA
+       cascode line, and their cascodes sit in n-wells tied to their
+       sources. The bottom legs are cascoded. The gates' common-mode
+       capacitors take three more units to vss.
+     - Rows ``psrr_100k`` and ``psrr_10meg`` in both directions at every
+       corner (at least 60 dB).
+   * - B4
+     - Every corner: ``model_wake`` compares two times that both equal the
+       hold, and the model has no release kick.
+     - medium
+     - Not built yet. It comes with the short-hold model run of the faster
+       wake-up (revision 5).
+     - Pending.
+   * - B5
+     - CI on two cores: 75 to 105 minutes estimated, and wake runs came within
+       minutes of the 30-minute run limit.
+     - medium
+     - Device bypass was tried on every long transient and kept only on the
+       power bench, because it moved the wake figures by millivolts. The
+       fast_hot power run ends after its power-down window, and the wake and
+       power benches have explicit run limits.
+     - The CPU of ``.ci/run`` in a fresh clone, in the README and every
+       closing note (row ``ci_time`` in ``signoff/pending`` while it misses).
+   * - B6
+     - slow_hot with a 50 ohm head: 27.65 dB; fast_cold with a 30 ohm head:
+       34.12 dB.
+     - medium
+     - A target of 29 to 33 dB at every corner. Not met: the hot corners give
+       28.7 dB and fast_cold 33.1 dB, because XM1's 4 mA still comes from the
+       fixed bench reference.
+     - Rows ``gain_10meg`` and ``gain_10meg_reversed``.
+   * - B7
+     - fast_hot: ``i_pd_ua`` kept an exemption from the negative-figure guard,
+       and the clock pin's charge (about 0.73 uA) was not counted.
+     - low
+     - The exemption is gone, and the bench clock reaches the sequencer
+       through a clkbuf_1 on vccd, so its charge is in the total.
+     - Row ``current_pd`` (2.31 uA at fast_hot, 0.73 uA of it the clock).
+   * - B8
+     - MIM instances with ``m`` got sqrt(m) too much mismatch.
+     - low
+     - Every cap_mim_m3_1 with ``m`` has ``mf`` equal to it.
+     - Rows ``release_step`` and ``cmrr_corners``.
+   * - B9
+     - The core's wire resistance was never simulated, and vdd entered some
+       145 um from its label.
+     - low
+     - The supply columns moved left of the rows, where every row begins,
+       vdd is labelled where its current enters, the deep n-well's ring is
+       contacted on every side and a vss p-tap ring surrounds it. One
+       resistance-extracted run at tt (``make layout-rc``) gave 30.52 dB
+       against 31.27 dB with capacitance only.
+     - The run recorded in the README, outside CI.
+
+Review of revisions 4 and 5
+---------------------------
+
+The bias reversal and the faster wake-up were read against the
+specification, the reference papers and the built netlists, by hand
+calculation with the kit's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Every corner: a per-source filter whose bypass closes on boost alone
+       joins a clamped gate to the shared replica line for the whole hold,
+       and the element current collapses.
+     - high
+     - Each filter's bypass closes only while boost is high and its own
+       source is selected (static NOR gates on vdd in ``element_bias``). The
+       off clamps sit on the device side of each filter, and no switch sits
+       after a filter capacitor.
+     - Rows ``dir_change`` and ``dir_change_current`` (the new sources' own
+       current over the last half microsecond of the hold, at least 5 mA)
+       in both directions at every corner.
+   * - P2
+     - A delta-VGS/R midpoint rises 31% from 0 to 85 C, and a VGS/R one falls
+       80 to 100 mV.
+     - high
+     - A bandgap ratio of PTAT and CTAT currents into the same poly, with its
+       own start-up.
+     - Rows ``midpoint``, ``midpoint_start`` (from power-down at every
+       corner, slow_cold at 3.0 V included) and ``midpoint_stability``.
+   * - P3
+     - A 230 uA boost tail on the built devices raises Id/gm in boost to 71 to
+       96 mV, and release_step roughly doubles.
+     - high
+     - Not built yet: the boost is budgeted by current density when the wake
+       is made faster (revision 5).
+     - Pending.
+   * - P4
+     - A dir synchroniser clocked through power-down costs 2.4 uA, and one
+       gated with the state loads a stale direction.
+     - high
+     - Not built yet: the sequencer's direction input comes with revision 5.
+       Until then the wake and power benches hold dir low, and the direction
+       change bench drives dir and boost from pulses timed as the sequencer
+       will.
+     - Pending.
+   * - P5
+     - Revisions 4 and 5 add about 1,500 to 1,700 s of CPU against the
+       budget.
+     - high (estimate)
+     - Savings were measured first. The direction change runs nominal at
+       every corner on the pulsed bench, and its mismatch part is the
+       release_step .op bench with the bias reversed.
+     - Row ``release_step_reversed`` (30 samples); the CPU of ``.ci/run``
+       in the README.

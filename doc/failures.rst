@@ -126,6 +126,74 @@ Bias lines still settling 20 us after the release (channel, wake bench, tt, sche
    at fast_hot. Half-width dummy switches on the gate made it 8.4 mV, because
    boost_hv and boost_hv_b do not switch at the same instant.
 
+Element bias bridge and midpoint reference
+------------------------------------------
+
+Supply rejection of 53 dB (psrr bench, tt, schematic)
+   With the first bridge, 1 V on vdd moved the top source by 107 uA at
+   100 kHz. Feeding blocks from a quiet copy of vdd one at a time pointed at
+   the element bias, and probes at its nodes showed the top cascode gate
+   98 mV/V off vdd. Its 1.8 pF filter capacitor was small against the
+   cascode's own gate, and its 50 uA leg's output conductance across the
+   24 kohm bias resistor moved the line 160 mV/V at DC. The top lines now have
+   larger filter capacitors to vdd, the cascode line 200 uA, the gate line two
+   sections, and the bottom legs cascodes, for 63.5 dB or more at every corner.
+
+Filters of 87 to 174 us (dir_change bench, tt, schematic)
+   Larger filter resistors raised the rejection further, but after a direction
+   change the element current sat 0.6 mA off and relaxed over the whole quiet
+   window, so the output was still 51 mV off at 155 us. Every bias filter is
+   back at 29 us or less, the slowest read-mode time constant the window is
+   sized for.
+
+Top cascode line with no room at 3.0 V (element bias, slow_cold, schematic)
+   With their n-wells on vdd the top cascodes sat about 1 V above their bodies,
+   body effect raised their Vsg to about 1.8 V, and the cascode line fell to
+   0.1 to 0.2 V, which put its NMOS leg in triode. The top cascodes, their
+   replica and their bias diode now sit in n-wells tied to their sources.
+
+Release error of 7.5 mV at slow_hot (wake_pulsed bench, schematic)
+   The first two-section gate filters sized each bypass switch for its own
+   section, so the first switch, 1 um wide, charged both capacitors and the gate
+   lagged its line by about 0.2 us. The larger filters and a 2000/2 um top
+   device also put four times the charge on lines that the 10 uA bias branches
+   start. bias_filter now sizes its bypass for the capacitance behind it too,
+   the top device is back at 1000/1 um, and the bottom gate line went back to
+   one section with cascoded legs in place of the second. Release errors are
+   0.93 to 1.62 mV over the corners, as before the bridge.
+
+Cascode reference that starved bias_gen (element bias, slow_cold, schematic)
+   A stacked diode of quarter width set the bottom legs' cascode gates, but its
+   Vsg put ibp_eb 0.14 V above vss at 3.0 V, and bias_gen's 10 uA sink fell to
+   5.8 uA. The reference is now a self-biased low-voltage cascode, with 0.7 V
+   across a resistor between the mirror gate and the cascode gate, and its main
+   device sees the legs' Vsd.
+
+Held current read on the element (dir_change bench, tt, schematic)
+   The element current follows the servo while C_diff slews 0.44 V, so a window
+   over the last microsecond of the hold read 3.3 mA with both new sources
+   already up. The figure is now the lesser drain current of the two newly
+   selected sources over the last half microsecond.
+
+Midpoint amplifier's tail from the mirror gates (channel op, 16 corners)
+   The operating point failed at one to five corners and fell back to a
+   transient one with the bias filters unsettled, 0.714 V at slow_cold on a
+   half-collapsed channel. The tail now comes from its own switched resistor.
+
+Midpoint core held at a third of its current (block op, 1 mV offset)
+   Below the point where the PNPs conduct the two bandgap nodes are equal, and
+   with equal resistors an offset held the core there. The resistor at the
+   eight-PNP node is 3% shorter, which keeps the loop pushing up.
+
+Midpoint start-up that overshot (block tran)
+   A start-up that pulled the mirror gates drove the amplifier to its rail and
+   left the block ringing at 8 MHz. It is now a current-limited follower that
+   lifts the amplifier output while the core runs below half its current.
+
+vcm line too slow at 20 uA (midpoint_start bench)
+   The vcm line settled with about 0.33 us in boost, too slow for the release.
+   The output is 40 uA into the two-finger replica.
+
 Servo
 -----
 
@@ -288,6 +356,18 @@ Stab bench lost the common-mode loop at a crossed corner (stab bench, ff, 3.0 V,
    both modes with the default options. A run whose operating point still falls back is
    repeated with the shunt, and the bench fails if that falls back too.
 
+Device bypass moved the wake figures (wake and wake_pulsed benches, tt and fast_hot)
+   With .option bypass=1 the output sat up to 4.9 mV off in the last 0.25 us of
+   boost and wandered by 3.9 mV over the quiet window, and at fast_hot the
+   pulsed run never woke. Bypass stays off on both wake benches. The power
+   bench takes it, where the figures moved by 0.5% at most.
+
+Noise parser counted the PNP twice (model bench)
+   The midpoint reference's PNPs have more than one noise generator per
+   device, and the parser listed them twice, so the model's noise sum failed.
+   They are now counted once under their device, with a test that fails on
+   the old code.
+
 Input stage layout
 ------------------
 
@@ -308,6 +388,24 @@ Gates g1 and g2 open after the pair was split into two rows (signoff lvs)
    Each row has its own gate trunks, so the second pair row's gates formed
    separate nets with the port labels on both. The g1 and g2 trunks of the
    two rows are now joined at their left ends on metal3.
+
+drain_p shorted to vss by a ring tie (signoff lvs, extracted core)
+   The vss ring tie first sat at a height where drain_p's metal3 strap crossed
+   the vss column. The extracted pair drains showed it, and the tie now sits
+   in the gap between the pair rows.
+
+Deep n-well left floating (resistance extraction of the core)
+   The metal2 strap of the vdd tie started at the far edge of its pad and
+   missed the via, so the deep n-well and its ring had no DC path, yet DRC and
+   LVS passed. The resistance-extracted run found it as a singular matrix at
+   that node. The strap now covers the pad.
+
+Supply drop of 12 to 18 mV in the core (resistance extraction, tt)
+   The supply columns stood right of the rows, and the long metal3 straps
+   from the narrow resistor rows out to them dropped 13 to 25 mV and added
+   9 ohm to each sink's degeneration. The vdd and vss columns, and the sink
+   and injection source nets, moved left of the rows, where every row begins,
+   for about 3 mV at the loads and 4 ohm on the sink sources.
 
 Wake bench
 ----------

@@ -8,7 +8,7 @@ set sink_casc   {w 20 l 0.5 nf 25 units 2}
 set inject      {w 16 l 1 nf 25 units 4}
 set inject_casc {w 12 l 0.5 nf 10 units 5}
 set load        {w 5.73 l 16.8 units 4}
-set sink_res    {w 5.73 l 2.25 units 4}
+set sink_res    {w 5.73 l 2.25 units 6}
 set inject_res  {w 2.85 l 3.13 units 2}
 
 # unit order in each row, dummies at both ends added below
@@ -16,6 +16,7 @@ set patterns {
     2  ABBA
     4  ABBAABBA
     5  ABBAABBAAB
+    6  ABBAABBAABBA
     8  ABBAABBAABBAABBA
 }
 

@@ -16,11 +16,11 @@ XMleg_inject_casc inject_casc ibn_is vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l
 * sink replica, 1/25
 XMrep_sink_casc sink_bias sink_casc_gate sink_rep_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 1/25 of the sink cascode
 XMrep_sink sink_rep_mid sink_bias sink_rep_source vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ 1/25 of the sink
-XRrep_sink sink_rep_source vss vss sky130_fd_pr__res_high_po_1p41 l=4.06 $ 25 x Rs of the sink
+XRrep_sink sink_rep_source vss vss sky130_fd_pr__res_high_po_1p41 l=2.3 $ trimmed for 4.0 mA in the sinks at tt
 
 * sink cascode bias
 XMcasc_sink sink_casc sink_casc sink_casc_source vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=2 ad=7.25 as=14.5 pd=52.58 ps=105.2 $ current density of the sink cascode
-XRcasc_sink sink_casc_source vss vss sky130_fd_pr__res_high_po_1p41 l=9.5 $ 0.45 V at 200 uA, 0.25 V across the sink
+XRcasc_sink sink_casc_source vss vss sky130_fd_pr__res_high_po_1p41 l=8.2 $ 0.39 V at 200 uA, with the sinks' 0.13 V of degeneration leaves the cascodes room at the low end
 
 * sink cascode filter
 * The gate capacitance is large against the Cgd of both sink cascodes. Otherwise inp and inn

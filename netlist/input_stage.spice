@@ -9,8 +9,8 @@ XM1 drain_p g1 inp inp sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=200 ad=464 a
 XM2 drain_n g2 inn inn sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=200 ad=464 as=468.6 pd=3258 ps=3291 $ gm 66 mS at 4 mA, 2/gms 30 ohm
 
 * cascodes
-XM3 x pair_casc_gate_p drain_p drain_p sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=25 ad=60.32 as=60.32 pd=423.5 ps=423.5 $ 1/gm 60 ohm against the XM1 drain node
-XM4 y pair_casc_gate_n drain_n drain_n sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=25 ad=60.32 as=60.32 pd=423.5 ps=423.5 $ 1/gm 60 ohm against the XM2 drain node
+XM3 x pair_casc_gate_p drain_p drain_p sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=25 ad=60.32 as=60.32 pd=423.5 ps=423.5 $ 1/gm 47 ohm against the XM1 drain node
+XM4 y pair_casc_gate_n drain_n drain_n sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=25 ad=60.32 as=60.32 pd=423.5 ps=423.5 $ 1/gm 47 ohm against the XM2 drain node
 
 * loads
 * Wide units, because the R_L mismatch of the two sides sets the CMRR under mismatch.
@@ -24,16 +24,20 @@ XRload_n3 vdd y vss sky130_fd_pr__res_high_po_5p73 l=16.8 $ four 1040 ohm units,
 XRload_n4 vdd y vss sky130_fd_pr__res_high_po_5p73 l=16.8 $ four 1040 ohm units, R_L 260 ohm keeps A1 at 6.3 with the drains bootstrapped
 
 * bias sinks
-XRsink_p1 sink_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ four 200 ohm units in parallel, 0.2 V drop
-XRsink_p2 sink_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ four 200 ohm units in parallel, 0.2 V drop
-XRsink_p3 sink_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ four 200 ohm units in parallel, 0.2 V drop
-XRsink_p4 sink_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ four 200 ohm units in parallel, 0.2 V drop
+XRsink_p1 sink_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ six 200 ohm units in parallel, 0.13 V drop
+XRsink_p2 sink_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ six 200 ohm units in parallel, 0.13 V drop
+XRsink_p3 sink_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ six 200 ohm units in parallel, 0.13 V drop
+XRsink_p4 sink_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ six 200 ohm units in parallel, 0.13 V drop
+XRsink_p5 sink_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ six 200 ohm units in parallel, 0.13 V drop
+XRsink_p6 sink_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ six 200 ohm units in parallel, 0.13 V drop
 XMsink_p sink_p_mid sink_gate sink_p_source vss sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=100 ad=290 as=295.8 pd=2029 ps=2070 $ gm/Id 14 at 4 mA for a low Vdsat
 XMsink_p_casc inp sink_casc_gate sink_p_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ wide for low Vdsat, inn down to 0.6 V
-XRsink_n1 sink_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ four 200 ohm units in parallel, 0.2 V drop
-XRsink_n2 sink_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ four 200 ohm units in parallel, 0.2 V drop
-XRsink_n3 sink_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ four 200 ohm units in parallel, 0.2 V drop
-XRsink_n4 sink_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ four 200 ohm units in parallel, 0.2 V drop
+XRsink_n1 sink_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ six 200 ohm units in parallel, 0.13 V drop
+XRsink_n2 sink_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ six 200 ohm units in parallel, 0.13 V drop
+XRsink_n3 sink_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ six 200 ohm units in parallel, 0.13 V drop
+XRsink_n4 sink_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ six 200 ohm units in parallel, 0.13 V drop
+XRsink_n5 sink_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ six 200 ohm units in parallel, 0.13 V drop
+XRsink_n6 sink_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=2.25 $ six 200 ohm units in parallel, 0.13 V drop
 XMsink_n sink_n_mid sink_gate sink_n_source vss sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=100 ad=290 as=295.8 pd=2029 ps=2070 $ gm/Id 14 at 4 mA for a low Vdsat
 XMsink_n_casc inn sink_casc_gate sink_n_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ wide for low Vdsat, inn down to 0.6 V
 

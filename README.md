@@ -1,6 +1,6 @@
 # Hoist
 
-Hoist is a magnetoresistive read preamplifier channel for a multi-track tape drive controller on SKY130. A differential current-sense front end reads a 39 ohm MR element biased at 5.5 mA, with at most 3 nV/rtHz of input noise at 10 MHz and 31 dB of gain into the next stage. An OTA servo sets the low corner and the element's midpoint. Its transconductance is boosted while the channel wakes from power-down and dropped for reading, with 100 pF of on-chip MIM capacitance setting a low corner near 15 kHz. A wake sequencer in SystemVerilog enables the channel and holds the boost for hold_cycles periods of a 50 MHz clock. With the default of 100 cycles the channel reads 2.05 us after its wake request at every corner and in every mismatch sample, the sequencer running on transistors. Everything analog is hand-written SPICE on g5v0d10v5 devices, res_high_po resistors and cap_mim_m3_1 capacitors, simulated in ngspice. The input stage core is drawn in Magic from the kit's device generators and simulated extracted. A Python model of the channel takes its parameters from block runs at each corner. The datasheet, doc/datasheet.md, gives the ports, modes, wake sequence and every figure with the run that made it.
+Hoist is a magnetoresistive read preamplifier channel for a multi-track tape drive controller on SKY130. A differential current-sense front end reads a 39 ohm MR element biased at 5.5 mA, with at most 3 nV/rtHz of input noise at 10 MHz and 31 dB of gain into the next stage. The element bias is an H-bridge, so the controller can reverse the head current with the dir pin, and the element's midpoint is held at 0.82 V by a bandgap-ratio reference, as a head shield wants. An OTA servo sets the low corner and holds the gates' common mode. Its transconductance is boosted while the channel wakes from power-down or changes direction, and dropped for reading, with 100 pF of on-chip MIM capacitance setting a low corner near 15 kHz. A wake sequencer in SystemVerilog enables the channel and holds the boost for hold_cycles periods of a 50 MHz clock. With the default of 100 cycles the channel reads 2.05 us after its wake request, or after a dir edge, at every corner. Everything analog is hand-written SPICE on g5v0d10v5 devices, res_high_po resistors, cap_mim_m3_1 capacitors and the kit's parasitic PNPs, simulated in ngspice. The input stage core is drawn in Magic from the kit's device generators and simulated extracted. A Python model of the channel takes its parameters from block runs at each corner. The datasheet, doc/datasheet.md, gives the ports, modes, wake sequence and every figure with the run that made it.
 
 ## Block diagram
 
@@ -10,22 +10,24 @@ Hoist is a magnetoresistive read preamplifier channel for a multi-track tape dri
  39 ohm            inp, inn   ^  ^     |   ^                   (A2 about 5.9)      1 pF a side
                               |  |     |   | sense x, y                            20 kohm across
                  element_bias |  +-----+---+-- servo_ota (g0 read / boost, CMFB, C_diff 100 pF)
-        (5.5 mA into inp, out of inn)    g1, g2
- bias_gen (iref 20 uA, en) feeds every block, two level_shift cells take en and boost to vdd
+   (H-bridge: 5.5 mA from inp to inn,   g1, g2          ^ vcm
+    or from inn to inp with dir high)                    midpoint_ref (bandgap ratio, 0.82 V)
+ bias_gen (iref 20 uA, en) feeds every block, three level_shift cells take en, boost and dir to vdd
 ```
 
 | Block | File | What it does |
 |---|---|---|
 | bias_gen | netlist/bias_gen.spice | 10 uA branches from the bench reference, with iref clamped to vss in power-down |
 | bias_filter | netlist/bias_filter.spice | RC filter on a bias line with its boost bypass pair, placed eleven times |
-| element_bias | netlist/element_bias.spice | cascoded 5.5 mA top source into inp and bottom sink out of inn |
+| element_bias | netlist/element_bias.spice | H-bridge of four cascoded 5.5 mA sources on two shared replicas; dir selects the diagonal, and each unselected source is clamped off behind its own filter |
 | input_stage | netlist/input_stage.spice, layout/input_stage.tcl | drawn core: common-gate pair M1, M2 with cascodes, R_L loads, 4 mA bias sinks and 2 mA injection sources |
-| input_bias | netlist/input_bias.spice | the input stage's mirror legs, replicas, filtered gate lines, vcm reference and power-down clamps |
+| input_bias | netlist/input_bias.spice | the input stage's mirror legs, replicas, filtered gate lines and power-down clamps |
+| midpoint_ref, midpoint_core | netlist/midpoint_ref.spice, netlist/midpoint_core.spice | bandgap-ratio current (parasitic PNPs, an amplifier and its start-up) into a replica of XM1 on poly, filtered to vcm, the CMFB reference that places the element midpoint |
 | servo_ota | netlist/servo_ota.spice | folded-cascode servo whose currents all scale by 336 between boost and read, with CMFB and C_diff |
 | second_stage | netlist/second_stage.spice | degenerated NMOS pair with poly loads, output injection and a Widlar-biased tail |
-| level_shift | netlist/level_shift.spice | 1.8 V logic to vdd, no static current |
-| hoist_channel | netlist/hoist_channel.spice | analog top: `vdd vccd vss iref en boost inp inn outp outn` |
-| wake_sequencer | rtl/wake_sequencer.sv | synchroniser, clock-gated state and hold counter on vccd; drives en and boost |
+| level_shift | netlist/level_shift.spice | 1.8 V logic to vdd, no static current, placed for en, boost and dir |
+| hoist_channel | netlist/hoist_channel.spice | analog top: `vdd vccd vss iref en boost dir inp inn outp outn` |
+| wake_sequencer | rtl/wake_sequencer.sv | synchroniser, clock-gated state and hold counter on vccd; drives en and boost (dir has no sequencer input yet) |
 | model | model/hoist_model.py | gain, band edges, noise and wake-up from block parameters |
 
 ## Layout
