@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff layout layout-rc sequencer test sim wake-mismatch logic flow crossed plots pending clean
+.PHONY: all signoff layout layout-rc sequencer test sim headroom wake-mismatch logic flow crossed plots pending clean
 
 all: signoff
 
@@ -96,6 +96,11 @@ test:
 sim: sequencer
 	signoff sim signoff/hoist.toml $(BENCH) --corner $(CORNER)
 
+# vds - vdsat of the front end's current sources and cascodes at the locked corners, in both
+# directions, on the schematic, for the datasheet's operating-point table
+headroom:
+	signoff sim signoff/hoist.toml headroom --corner tt,slow_cold,slow_hot,fast_hot,fast_cold --at dir=0,1 --schematic -j $(CORES) --out build/headroom
+
 # the pulsed wake bench with its ten mismatch samples at tt
 wake-mismatch:
 	signoff sim signoff/hoist.toml wake_pulsed --corner tt
@@ -117,8 +122,10 @@ CORES := $(shell nproc)
 
 crossed: sequencer
 	@mkdir -p build/crossed
-	signoff sim corners/crossed.toml ac noise stab release power wake_pulsed --corner $(CROSSED) --samples 0 -j $(CORES) --out build/crossed/short | tee build/crossed/short.log
-	signoff sim corners/crossed.toml cmrr --corner tt,slow_cold,slow_hot,fast_hot,fast_cold,$(CROSSED) -j $(CORES) --out build/crossed/cmrr | tee build/crossed/cmrr.log
+	signoff sim corners/crossed.toml ac noise release psrr midpoint --corner $(CROSSED) --at dir=0,1 --samples 0 -j $(CORES) --out build/crossed/short | tee build/crossed/short.log
+	signoff sim corners/crossed.toml stab power wake_pulsed midpoint_start midpoint_stab --corner $(CROSSED) --samples 0 -j $(CORES) --out build/crossed/short_one_way | tee build/crossed/short_one_way.log
+	signoff sim corners/crossed.toml dir_change --corner $(CROSSED) --at dir=0,1 -j $(CORES) --out build/crossed/dir_change | tee build/crossed/dir_change.log
+	signoff sim corners/crossed.toml cmrr --corner tt,slow_cold,slow_hot,fast_hot,fast_cold,$(CROSSED) --at dir=0,1 -j $(CORES) --out build/crossed/cmrr | tee build/crossed/cmrr.log
 	signoff sim corners/crossed.toml wake_pulsed --corner slow_hot_slow_passives,fs_hot -j $(CORES) --out build/crossed/wake_pulsed | tee build/crossed/wake_pulsed.log
 	signoff sim corners/crossed.toml wake --corner slow_hot_slow_passives,sf_cold,fast_hot_low_supply -j $(CORES) --out build/crossed/wake | tee build/crossed/wake.log
 	$(PYTHON) flow/run.py --crossed | tee build/crossed/flow.log

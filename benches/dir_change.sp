@@ -56,7 +56,7 @@ wrdata dir_read.dat dir_read boost_read out_read
 save outp outn dir_request boost elem_p elem_sig
 save @m.xchan.xelement.xmtop_p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xchan.xelement.xmtop_n.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xchan.xelement.xmbottom_p.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xchan.xelement.xmbottom_n.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 1n 157u 0 15n
+tran 1n 157u 0 40n
 let out = v(outp) - v(outn)
 let request = v(dir_request)
 let boost = v(boost)

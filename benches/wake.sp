@@ -37,8 +37,11 @@ Rread_boost boost 0 1e12
 Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 
 * Step pacing. ngspice takes one tmax for the whole run, so tmax is the coarse
-* limit of the quiet window. These pulses put an edge every 2 ns from the enable
-* to 0.5 us past the release, and over the tone, where the steps stay near 1 ns.
+* limit of the quiet window: 40 ns, against read-mode time constants of 9 us and more.
+* At tt and slow_hot it left every figure as at 15 ns and moved the quiet window
+* by 5 uV at most, with 30% fewer points. These pulses put an edge every 2 ns from
+* the enable to 0.5 us past the release, and over the tone, where the steps stay
+* near 1 ns.
 .param pace = 2n
 Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} 320)
 Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace} {pace} {pace} {4 * pace} 260)
@@ -69,7 +72,7 @@ alter rread_en = 1e12
 alter rread_boost = 1e12
 
 save outp outn wake_request en boost clk elem_p elem_sig
-tran 1n 157u 0 15n
+tran 1n 157u 0 40n
 let out = v(outp) - v(outn)
 let wake = v(wake_request)
 let en = v(en)

@@ -25,8 +25,11 @@ Vboost boost_drive 0 dc 0 pwl(0 0 {t_enable} 0 {t_enable + edge} {vdd_dig} {t_re
 Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 
 * Step pacing. ngspice takes one tmax for the whole run, so tmax is the coarse
-* limit of the quiet window. These pulses put an edge every 2 ns from the enable
-* to 0.5 us past the release, and over the tone, where the steps stay near 1 ns.
+* limit of the quiet window: 40 ns, against read-mode time constants of 9 us and more.
+* At tt and slow_hot it left every figure as at 15 ns and moved the quiet window
+* by 5 uV at most, with 30% fewer points. These pulses put an edge every 2 ns from
+* the enable to 0.5 us past the release, and over the tone, where the steps stay
+* near 1 ns.
 * At the coarse limit the boost-mode settling shows a step-to-step ringing of the
 * trapezoidal rule, about 1.5 mV at the output.
 .param pace = 2n
@@ -52,7 +55,7 @@ let boost_read = v(boost)
 wrdata wake_read.dat en_read boost_read out_read
 
 save outp outn wake_request en boost elem_p elem_sig
-tran 1n 157u 0 15n
+tran 1n 157u 0 40n
 let out = v(outp) - v(outn)
 let wake = v(wake_request)
 let en = v(en)

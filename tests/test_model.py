@@ -406,3 +406,27 @@ def test_noise_table_fails_on_bad_input(monkeypatch, name):
     monkeypatch.setattr(bench, "NOISE_SWEEP", (1e6, 1e7, 1))
     with pytest.raises(BenchError):
         bench.noise_table(case(name), {}, lambda device, roles: device)
+
+
+def test_release_figures_accept_a_return_to_a_new_level(tmp_path):
+    # the common mode settles 1 mV off its boost value, with 15 us, over a 44.75 us run
+    path = tmp_path / "release.dat"
+    release_record(path, step=-8e-3, tau_cm=15e-6)
+    time = np.loadtxt(path, skiprows=1)
+    time[:, 1] = np.where(time[:, 0] >= 2.25e-6, time[:, 1] + 1e-3 * (1 - np.exp(-(time[:, 0] - 2.25e-6) / 0.1e-6)),
+                          time[:, 1])
+    np.savetxt(path, time, header="time gate_cm element", comments=" ")
+    _, (_, deviation), peak = bench.release_figures(str(path))
+    assert deviation[-1] == pytest.approx(1e-3 - 8e-3 * math.exp(-44.75 / 15), rel=0.05)
+    assert peak < -6e-3
+
+
+def test_return_time_constant_of_a_known_decay():
+    time = np.linspace(0, 60e-6, 600)
+    assert bench.return_time_constant(time, 0.7e-3 + 3e-3 * np.exp(-time / 12e-6)) == pytest.approx(12e-6, rel=1e-3)
+    assert bench.return_time_constant(time, -0.7e-3 - 3e-3 * np.exp(-time / 30e-6)) == pytest.approx(30e-6, rel=1e-3)
+
+
+def test_return_time_constant_refuses_a_short_tail():
+    with pytest.raises(BenchError):
+        bench.return_time_constant(np.linspace(0, 1e-6, 5), np.ones(5))

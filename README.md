@@ -32,11 +32,11 @@ Hoist is a magnetoresistive read preamplifier channel for a multi-track tape dri
 
 ## Layout
 
-The input stage core is drawn by `layout/input_stage.tcl`, a Magic script that places the kit's generators in common-centroid rows with a dummy at each end. M1 and M2 are eight units of 25 fingers a side in two rows (ABBAABBA over BAABBAAB), and the sinks, the loads and the degeneration resistors are interleaved the same way. M3 and M4 have 25 fingers each, which cannot split into units that centre exactly, so they sit in five units a side with centroids 0.2 unit pitch apart. M1 to M4 have their bodies on their sources, so each unit sits in its own isolated p-well pocket inside one deep n-well tied to vdd. Each row's nets run in bands of stacked metal2 and metal3 over its fingers, 3.6 um wide over the 4 mA pair, cascode and sink rows and 1.2 um over the 2 mA injection rows, and each port is labelled on a 5 um metal4 column. The core measures 86,929 um2.
+The input stage core is drawn by `layout/input_stage.tcl`, a Magic script that places the kit's generators in common-centroid rows with a dummy at each end. M1 and M2 are eight units of 25 fingers a side in two rows (ABBAABBA over BAABBAAB), and the sinks, the loads and the degeneration resistors are interleaved the same way, the sink resistors as six units a side (ABBAABBAABBA). The injection sources are four units of 25 fingers of 16 um a side in one row (DABBAABBAD), and their cascodes five units of 10 fingers of 12 um. M3, M4 and the injection cascodes have five units a side, which cannot centre exactly, so their centroids sit 0.2 unit pitch apart. M1 to M4 have their bodies on their sources, so each unit sits in its own isolated p-well pocket inside one deep n-well tied to vdd. The deep n-well's guard ring is contacted on all four sides, and a vss p-tap ring surrounds it. Each row's nets run in bands of stacked metal2 and metal3 over its fingers, 3.6 um wide over the 4 mA pair, cascode and sink rows and 2.0 to 2.8 um over the 2 mA injection rows. The vdd and vss columns (8 um of metal4) stand left of the rows, where every row begins, with vdd labelled where its current enters, and the sink and injection source nets have columns there too. The core measures 411.5 x 263.0 um (108,214 um2).
 
 ![Drawn input stage core](doc/input_stage_layout.png)
 
-`make layout` writes the GDS and a second extraction, `layout/extract.tcl`, to build/layout/. Magic extracts each finger as its own transistor, some 900 in the core, which made a wake run about thirteen times slower than the schematic. The second extraction flattens the cell as signoff does and merges parallel fingers into one device with `m`, and each merged device gets `mult = m` so that its single mismatch draw has the sigma of the whole array. Both configurations simulate the core from it (`extracted` in signoff/hoist.toml and signoff/input_stage.toml), and signoff's pex check holds it to the schematic and to Magic's own capacitance. It carries the same 10.4 pF as signoff's per-finger extraction, and release_error at fast_hot came out at 1.53 mV against 1.54 mV per finger (wake bench, extracted).
+`make layout` writes the GDS and a second extraction, `layout/extract.tcl`, to build/layout/. Magic extracts each finger as its own transistor, some 900 in the core, which made a wake run about thirteen times slower than the schematic. The second extraction flattens the cell as signoff does and merges parallel fingers into one device with `m`, and each merged device gets `mult = m` so that its single mismatch draw has the sigma of the whole array. Both configurations simulate the core from it (`extracted` in signoff/hoist.toml and signoff/input_stage.toml), and signoff's pex check holds it to the schematic and to Magic's own capacitance. It carries the same 10.4 pF as signoff's per-finger extraction, and release_error at fast_hot came out at 1.53 mV against 1.54 mV per finger (wake bench, extracted). `make layout-rc` extracts the core once more with Magic's wire resistance and runs the ac, noise and cmrr benches at tt on both extractions; it stays outside CI, because the resistor network gives every finger its own nodes (about 1,100 transistors and 9,200 resistors).
 
 ## Results
 
