@@ -38,8 +38,8 @@ Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 
 * Step pacing. ngspice takes one tmax for the whole run, so tmax is the coarse
 * limit of the quiet window: 40 ns, against read-mode time constants of 9 us and more.
-* At tt and slow_hot it left every figure as at 15 ns and moved the quiet window
-* by 5 uV at most, with 30% fewer points. These pulses put an edge every 2 ns from
+* On the pulsed wake bench at tt and slow_hot it left every figure as at 15 ns and
+* moved the quiet window by 5 uV at most, with 30% fewer points. These pulses put an edge every 2 ns from
 * the enable to 0.5 us past the release, and over the tone, where the steps stay
 * near 1 ns.
 .param pace = 2n

@@ -1,6 +1,6 @@
 # Hoist MR read channel
 
-Hoist reads one magnetoresistive element of a multi-track tape head. The element (39 ohm) is biased at 5.5 mA, and its resistance change appears as a differential voltage at outp and outn with about 31 dB of gain from 15 kHz to 86 MHz, at 1.5 nV/rtHz referred to the input at 10 MHz (tt). An OTA servo holds the input stage's two drain currents equal below the band and sets the element's midpoint. Its transconductance is boosted while the channel wakes, so a channel that has been powered down is reading 2.05 us after its wake request.
+Hoist reads one magnetoresistive element of a multi-track tape head. The element (39 ohm) is biased at 5.5 mA through an H-bridge, so the controller can reverse the head current with dir, and its midpoint is held at 0.82 V by a bandgap-ratio reference. Its resistance change appears as a differential voltage at outp and outn with about 31 dB of gain from 15 kHz to 86 MHz, at 1.5 nV/rtHz referred to the input at 10 MHz (tt). An OTA servo holds the input stage's two drain currents equal below the band and holds the gates' common mode at the midpoint reference. Its transconductance is boosted while the channel wakes or changes direction, so a channel that has been powered down is reading 2.05 us after its wake request, and 2.05 us after a dir edge.
 
 The analog channel (hoist_channel) runs from vdd (3.0 to 3.6 V) and takes a 20 uA reference current. The wake sequencer (wake_sequencer) runs from vccd (1.6 to 1.95 V) on a 50 MHz clock and drives the channel's en and boost. Every figure below names the run that made it. Unless a figure says otherwise, it comes from `signoff run signoff/hoist.toml` with the input stage core drawn and extracted and the other blocks as schematics with estimated wire loads.
 
@@ -14,7 +14,8 @@ The analog channel (hoist_channel) runs from vdd (3.0 to 3.6 V) and takes a 20 u
 | iref | channel | input | 20 uA reference current into the pin, clamped to vss in power-down |
 | en | channel | input | enable, 1.8 V logic, from bias_en |
 | boost | channel | input | servo boost, 1.8 V logic, from boost |
-| inp, inn | channel | analog | element ends through the flex (inp gets the 5.5 mA bias source, inn the sink) |
+| dir | channel | input | bias direction, 1.8 V logic; 0 drives the element from inp to inn, 1 from inn to inp |
+| inp, inn | channel | analog | element ends through the flex; with dir = 0 inp gets the 5.5 mA source and inn the sink, with dir = 1 the other way round |
 | outp, outn | channel | analog output | differential output into the next stage (1 pF a side and 20 kohm across) |
 | clk | sequencer | input | 50 MHz |
 | rst_n | sequencer | input | asynchronous reset, active low |
@@ -30,6 +31,7 @@ The analog channel (hoist_channel) runs from vdd (3.0 to 3.6 V) and takes a 20 u
 | Power-down | 0 | x | Every mirror gate at its rail, g1 and g2 pulled to vss, iref clamped to vss, no static path. |
 | Wake | 1 | 1 | Bias on, the servo's currents scaled up 336 times, the bias-line filters bypassed. |
 | Read | 1 | 0 | The servo at its read transconductance, the filters in. |
+| Direction change | 1 | 1 | dir flipped: the newly selected pair of bridge sources is released and charged through its own filter bypasses, the other pair clamped off, the servo boosted as in a wake. |
 
 The sequencer makes the wake mode. When wake rises it passes two synchroniser flip-flops, and on the next clock edge bias_en and boost rise together. Boost is held for exactly hold_cycles clock periods and then falls on the same edge that raises ready. Dropping wake clears all three outputs on the next clock edge, a new wake starts the count again, and hold_cycles = 0 enables the channel with no boost at all. While wake is low only the synchroniser and the clock-gate latch see the clock, so the sequencer draws about 1.5 uA from vccd in power-down at fast_hot.
 
