@@ -175,6 +175,14 @@ Held current read on the element (dir_change bench, tt, schematic)
    already up. The figure is now the lesser drain current of the two newly
    selected sources over the last half microsecond.
 
+Longer bottom cascodes spoiled the release (wake bench, slow_cold and slow_hot, extracted core)
+   Bottom cascodes of L = 1 at twice the width halved the on-bottom sink's
+   output conductance at 10 MHz and lifted the worst 10 MHz supply rejection
+   from 59.7 to 61.3 dB, but release_error rose from about 1 mV to 3.57 mV at
+   slow_cold and 4.48 mV at slow_hot, over its 3.5 mV, and a wider bypass on
+   their gate filters made it worse. They went back to L = 0.5, and the supply
+   rejection at fast_hot with the bias reversed stays pending.
+
 Midpoint amplifier's tail from the mirror gates (channel op, 16 corners)
    The operating point failed at one to five corners and fell back to a
    transient one with the bias filters unsettled, 0.714 V at slow_cold on a

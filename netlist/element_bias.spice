@@ -96,12 +96,12 @@ XMleg_bottom_casc bottom_casc_leg ref_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2
 XMleg_bottom_casc_cc bottom_casc ibp_eb bottom_casc_leg vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ cascode at a low density
 
 * bottom replica, 1/25
-XMrep_bottom_casc bottom_bias bottom_casc bottom_rep_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ 1/25 of XMbottom_n_casc
+XMrep_bottom_casc bottom_bias bottom_casc bottom_rep_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 1/25 of XMbottom_n_casc
 XMrep_bottom bottom_rep_mid bottom_bias bottom_rep_source vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ 1/25 of XMbottom_n
 XRrep_bottom bottom_rep_source vss vss sky130_fd_pr__res_high_po_1p41 l=2.6 $ trimmed so the bottom sinks match the tops within 1% at tt
 
 * bottom cascode bias
-XMcasc_bottom bottom_casc bottom_casc bottom_casc_source vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1 nf=4 ad=10.44 as=15.66 pd=77.16 ps=115.7 $ current density of XMbottom_n_casc
+XMcasc_bottom bottom_casc bottom_casc bottom_casc_source vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=38.58 ps=77.16 $ current density of XMbottom_n_casc
 * The degeneration and this drop are 60 mV less than the sinks' own margin asked for, so the
 * cascodes at the low end of the element keep their output resistance at fast_cold.
 XRcasc_bottom bottom_casc_source vss vss sky130_fd_pr__res_high_po_1p41 l=8.2 $ 0.39 V at 200 uA
@@ -119,7 +119,7 @@ XRs_bottom_n2 bottom_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.12 $ fo
 XRs_bottom_n3 bottom_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.12 $ four 117 ohm units in parallel, 0.16 V drop
 XRs_bottom_n4 bottom_n_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.12 $ four 117 ohm units in parallel, 0.16 V drop
 XMbottom_n bottom_n_mid bottom_n_gate bottom_n_source vss sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=100 ad=290 as=295.8 pd=2029 ps=2070 $ gm/Id 12.5 for a 0.12 V Vdsat
-XMbottom_n_casc inn bottom_n_casc_gate bottom_n_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=1 nf=100 ad=290 as=295.8 pd=2029 ps=2070 $ L = 1 for output resistance at the low end, wide for a 0.15 V Vdsat
+XMbottom_n_casc inn bottom_n_casc_gate bottom_n_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ wide for low Vdsat, the low end down to 0.6 V
 
 * bottom_p, out of inp
 xfilt_bottom_p_casc vdd vss bottom_casc bottom_p_casc_gate vss sel_boost1 sel_boost1_b bias_filter length=500 units=32 $ as bottom_n
@@ -129,7 +129,7 @@ XRs_bottom_p2 bottom_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.12 $ as
 XRs_bottom_p3 bottom_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.12 $ as bottom_n
 XRs_bottom_p4 bottom_p_source vss vss sky130_fd_pr__res_high_po_5p73 l=1.12 $ as bottom_n
 XMbottom_p bottom_p_mid bottom_p_gate bottom_p_source vss sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=100 ad=290 as=295.8 pd=2029 ps=2070 $ as bottom_n
-XMbottom_p_casc inp bottom_p_casc_gate bottom_p_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=1 nf=100 ad=290 as=295.8 pd=2029 ps=2070 $ as bottom_n
+XMbottom_p_casc inp bottom_p_casc_gate bottom_p_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ as bottom_n
 
 * unselected and power-down clamps on each source's device side
 XMoff_top_p_gate top_p_gate sel_on0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, holds a gate at its rail

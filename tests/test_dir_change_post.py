@@ -9,14 +9,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import dir_change_post  # noqa: E402
+from post_runs import EDGE, figures, ramp, run_post  # noqa: E402
 from measure import MeasureError, held_current  # noqa: E402
 
 T_REQUEST, T_CHANGE, T_RELEASE, T_TONE, T_END = 0.2e-6, 0.25e-6, 2.25e-6, 6e-6, 8e-6
-EDGE = 200e-12
 
-
-def ramp(time, start, level=1.8):
-    return level * np.clip((time - start) / EDGE, 0, 1)
 
 
 def write_run(folder, start_dir=0, release=T_RELEASE, held=5.5e-3, settle=3e-3, late=0.0, boost_read=1e-6):
@@ -50,19 +47,9 @@ def write_run(folder, start_dir=0, release=T_RELEASE, held=5.5e-3, settle=3e-3, 
         handle.write(f" {0.0 if start_dir else 1.8:.10e} {boost_read:.10e} {out_read:.10e}\n")
 
 
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name] = float(value)
-    return found
-
 
 def run(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = dir_change_post.main()
-    return code, capsys.readouterr().out
+    return run_post(dir_change_post.main, folder, monkeypatch, capsys)
 
 
 @pytest.mark.parametrize("start_dir", [0, 1])

@@ -9,13 +9,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import wake_post  # noqa: E402
+from post_runs import EDGE, figures, ramp, run_post  # noqa: E402
 
 T_REQUEST, T_ENABLE, T_RELEASE, T_TONE, T_END = 0.2e-6, 0.2509e-6, 2.2505e-6, 5e-6, 7e-6
-EDGE = 200e-12
 
-
-def ramp(time, start, level=1.8):
-    return level * np.clip((time - start) / EDGE, 0, 1)
 
 
 def write_run(folder, release=T_RELEASE, en_read=1.8, boost_read=1e-6, out_read=0.2e-3, settle=3e-3):
@@ -36,19 +33,9 @@ def write_run(folder, release=T_RELEASE, en_read=1.8, boost_read=1e-6, out_read=
         handle.write(f" 3.3 {en_read:.10e} {boost_read:.10e} {out_read:.10e}\n")
 
 
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name] = float(value)
-    return found
-
 
 def run(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = wake_post.main()
-    return code, capsys.readouterr().out
+    return run_post(wake_post.main, folder, monkeypatch, capsys)
 
 
 def test_figures_of_a_known_run(tmp_path, monkeypatch, capsys):

@@ -131,12 +131,15 @@ In the channel benches the synthesised netlist runs at transistor level on vccd,
 
 ![Drawn input stage core](input_stage_layout.png)
 
-The input stage core (M1 and M2, their cascodes, the loads, the 4 mA sinks and the injection sources) is drawn common-centroid in Magic from the kit's device generators, with M1 to M4 in isolated p-well pockets whose bodies are tied to their sources. It measures 86,929 um2, passes the kit's KLayout DRC deck and Magic's full rules with zero errors, and matches its schematic in LVS (signoff run signoff/input_stage.toml). Every channel figure above is taken with it extracted.
+The input stage core (M1 and M2, their cascodes, the loads, the 4 mA sinks and the injection sources) is drawn common-centroid in Magic from the kit's device generators, with M1 to M4 in isolated p-well pockets whose bodies are tied to their sources. It measures 108,214 um2, passes the kit's KLayout DRC deck and Magic's full rules with zero errors, and matches its schematic in LVS (signoff run signoff/input_stage.toml). Every channel figure above is taken with it extracted. Its supply columns stand left of the rows, where every row begins, the deep n-well's ring is contacted on all four sides and a vss p-tap ring surrounds it. One run with Magic's wire resistance extracted as well (`make layout-rc`, tt, before the sink resistors went from four to six units a side) gave 30.52 dB of gain against 31.27 dB with capacitance only, 83.7 against 85.8 MHz, 56.7 against 58.8 dB of nominal CMRR and 1.60 against 1.49 nV/rtHz. Most of the 0.75 dB is sink current lost to the vss drop and about 4 ohm of source wiring, and Magic's resistor heads, which the kit's model already holds, make the figures slightly pessimistic.
 
 ## Open items
 
 These stand in signoff/pending, and CI prints them.
 
-- wake_1us (stretch) is missed: 2.05 us at every corner and sample, because the wake time is the hold of 100 cycles plus the synchroniser. A 1 us wake would need the bias start (about 1 us on its own) and the slewing of C_diff made several times faster.
-- input_stage:spec:noise_10meg is held open by signoff until every cell of the noise bench is drawn. Only the input stage core is, and with it extracted the row is met at every corner (1.74 nV/rtHz worst, slow_hot).
-- The architecture's wake-up budget, a document outside this project, has three errors found with the model: the slew time uses half the tail current, tau is 53 ns rather than 90 ns for its own numbers, and the bias start takes about 1 us rather than 0.3 us. The figures here are the measured ones.
+- wake_1us (stretch) is missed: 2.05 us at every corner and sample, because the wake time is the hold of 100 cycles plus the synchroniser.
+- input_stage:spec:noise_10meg is held open by signoff until every cell of the noise bench is drawn. Only the input stage core is, and with it extracted the row is met at every corner.
+- The CPU of .ci/run is over its budget of 10,000 s (README, section CI time).
+- Three targets are missed: 65 dB of supply rejection with the bias reversed, 45 dB of CMRR in every sample, and 29 to 33 dB of gain at every corner.
+- The sequencer's direction input, the wake-up and direction change within 1 us, the model's release kick, the rest of the channel drawn and the macro of several channels are not built yet.
+- The architecture's verification budget, a document outside this project, counts on device bypass saving 15% on a wake run. Bypass moved the wake figures by millivolts, so it is used on the power bench alone.
