@@ -226,7 +226,9 @@ reversal and the faster wake-up.
        sources. The bottom legs are cascoded. The gates' common-mode
        capacitors take three more units to vss.
      - Rows ``psrr_100k`` and ``psrr_10meg`` in both directions at every
-       corner (at least 60 dB).
+       corner (at least 60 dB). The 10 MHz row is met at every corner but
+       fast_hot with the bias reversed (59.7 dB on the extracted core), which
+       stands in ``signoff/pending`` with its two recorded attempts.
    * - B4
      - Every corner: ``model_wake`` compares two times that both equal the
        hold, and the model has no release kick.

@@ -40,26 +40,40 @@ The input stage core is drawn by `layout/input_stage.tcl`, a Magic script that p
 
 ## Results
 
-The datasheet holds the full table. In short, from `signoff run signoff/hoist.toml` with the drawn input stage core extracted and the other blocks as schematics with estimated wire loads:
+The datasheet holds the full table. In short, from the CI run of `signoff run signoff/hoist.toml` with the drawn input stage core extracted and the other blocks as schematics with estimated wire loads (the tt column gives the worst sample where a row has samples):
 
 | Row (bench), unit | Limit | tt | Worst corner |
 |---|---|---|---|
-| noise_10meg (noise), nV/rtHz | at most 3 | 1.47 | 1.74 slow_hot |
-| gain_10meg (ac), dB | 28 to 34 | 31.26 | 28.65 slow_hot, 33.06 fast_cold |
-| f_high (ac), MHz | at least 50 | 86.1 | 76.2 fast_cold |
-| f_low (ac), kHz | at most 30 | 14.5 | 22.6 fast_cold |
-| wake (wake, sequencer on transistors), us | at most 3 | 2.051 | 2.051 |
-| cmrr_corners (cmrr, 30 samples a corner), dB | at least 40 | 51.7 | 44.3 slow_hot |
-| cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 | | 41.7 |
-| power_active (power), mW | at most 120 | 56.4 | |
-| current_pd (power, clocked sequencer), uA | at most 10 | | 1.57 fast_hot |
-| model_wake (model), % | at most 15 | 0 | 0 |
-| model_settle (model), % | at most 15 | 2.0 | 6.2 slow_hot |
+| noise_10meg (noise), nV/rtHz | at most 3 | 1.522 | 1.785 slow_hot |
+| gain_10meg (ac), dB | 28 to 34 | 31.32 | 28.7 fast_hot, 33.09 fast_cold |
+| f_high (ac), MHz | at least 50 | 85.77 | 76.01 fast_cold |
+| f_low (ac), kHz | at most 30 | 14.27 | 22.21 fast_cold |
+| wake (wake, sequencer on transistors), us | at most 3 | 2.051 | 2.051 tt |
+| cmrr_corners (cmrr, 30 samples a corner), dB | at least 40 | 49.66 (worst sample) | 43.59 slow_hot sample 26 |
+| cmrr_reversed (cmrr, dir = 1, 30 samples a corner), dB | at least 40 | 45.1 (worst sample) | 42.9 fast_hot, dir = 1 sample 3 |
+| cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 |  | 49.27 slow_cold at 85 C sample 20 |
+| power_active (power), mW | at most 120 | 57.35 | 57.35 tt |
+| current_pd (power, clocked sequencer and its clock pin), uA | at most 10 |  | 2.314 fast_hot |
+| midpoint (midpoint, both directions), mV | 770 to 870 | 819.3 | 808.3 slow_cold, dir = 0, 832.4 fast_hot, dir = 0 |
+| midpoint_start (midpoint_start), mV | at most 10 | 0.5618 | 1.192 slow_cold |
+| midpoint_stability (midpoint_stab), deg | at least 60 | 84.66 | 69.16 fast_cold |
+| psrr_100k (psrr, both directions), dB | at least 60 | 63.75 to 70.09 | 61.11 fast_hot, dir = 1 |
+| psrr_10meg (psrr, both directions), dB | at least 60 | 62.66 to 74.58 | **59.72** fast_hot, dir = 1 |
+| dir_change (dir_change, both ways), us | at most 3 | 2.05 | 2.05 tt, dir = 0 |
+| dir_change_current (dir_change), mA | at least 5 | 5.538 | 5.408 slow_cold, dir = 0 |
+| release_step (release, 30 samples at tt), mV | at most 1.5 | 1.435 (worst sample) | 1.435 tt sample 12 |
+| release_step_reversed (release, dir = 1, 30 samples at tt), mV | at most 1.5 | 1.447 (worst sample) | 1.447 tt, dir = 1 sample 12 |
+| release_error (wake), mV | at most 3.5 | 1.095 | 2.162 fast_cold |
+| wake_mismatch (wake_pulsed, 10 samples a corner), us | at most 3 | 2.05 (worst sample) | 2.05 tt sample 1 |
+| model_wake (model), % | at most 15 | 0 | 0 tt |
+| model_settle (model), % | at most 15 | 6.715 | 6.867 fast_hot |
+| servo_stability, cmfb_stability (stab), deg | at least 60 | 85.06 | 83.14 fast_cold |
+| wake_1us (wake), us, stretch | at most 1 | **2.051** | **2.051** tt |
+| noise_500k (noise), nV/rtHz, stretch | at most 5 | 3.781 | 4.508 fast_hot |
 | sequencer_bench (logic), failures | 0 | 0 | |
 | flow_violations, slack_slow_ns, slack_fast_ns (flow) | 0, at least 0, at least 0 | | 0, 1.089, 0.152 |
-| wake_1us (wake), us, stretch | at most 1 | **2.051** | **2.051** |
 
-signoff/hoist.toml ends SIGNOFF PASS, with all three of its planted faults caught: a swapped servo sense pair (stab bench), a boost polarity slip at the channel top (model bench, wake_error_pct 75 to 79% over the corners) and a boost released one cycle late (logic bench). signoff/input_stage.toml ends SIGNOFF OPEN, with zero DRC errors, an LVS match and its miswired-unit fault caught by LVS. Its one row, noise_10meg, is met at every corner but stays open because signoff holds it to layouts of every cell of its bench, and only the core is drawn. The missed stretch row and that open row stand in signoff/pending.
+Figures in bold miss their limit. psrr_10meg is met at every corner but fast_hot with the bias reversed, and stands in signoff/pending. The gain target of 29 to 33 dB, the supply-rejection target of 65 dB and the CMRR target of 45 dB in every sample are missed, and stand there too. signoff/hoist.toml ends SIGNOFF OPEN with that one row open and all three of its planted faults caught: a swapped servo sense pair (stab bench), a boost polarity slip at the channel top (model bench) and a boost released one cycle late (logic bench). signoff/input_stage.toml ends SIGNOFF OPEN, with zero DRC errors, an LVS match and its miswired-unit fault caught by LVS. Its one row, noise_10meg, is met at every corner but stays open because signoff holds it to layouts of every cell of its bench, and only the core is drawn.
 
 ### The sequencer in the channel benches
 
@@ -73,7 +87,7 @@ The wake bench stops the clock seven cycles after ready and holds it low for the
 
 ### CI time
 
-.ci/run runs both configurations at once. The last whole run in a fresh clone took 22 min 7 s on 8 cores, against 21 min 55 s (8,612 s of CPU) before the two rows from the crossed corners were added and 25 min 26 s with one configuration after the other. It misses the 20 minutes aimed at and stands in signoff/pending. The wake bench with the sequencer (five runs of about 580 s), the pulsed wake samples (50 runs) and the 180 CMRR samples take most of it.
+.ci/run must stay under 10,000 s of CPU on an idle machine, so that it lands on a 2-core machine within 120 minutes. The last whole run, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 27 min 24 s on 8 cores and 10,712 s of CPU (10,548 s user, 164 s system), so it misses the budget by 7% and stands in signoff/pending. The bias reversal added the direction change, the supply rejection, the midpoint benches and every front-end row in the second direction, and each transient step got about 1.75 times dearer with the bridge's filters and the midpoint reference. Device bypass moved the wake figures by millivolts, so only the power bench takes it. The fast_hot power run ends after its power-down window, and the long transients take a 40 ns step limit over their quiet windows, which left every figure of the pulsed wake bench unchanged at tt and slow_hot. Together these took the whole sign-off from 15,875 s to the figure above. The largest costs are now the 50 pulsed wake samples, the five wake runs with the sequencer on transistors and the 330 CMRR samples, whose operating points each take about 3,950 Newton iterations because direct Newton fails and ngspice steps gmin.
 
 ## Use
 
@@ -82,10 +96,12 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 ```
 make          # draws the input stage core, then runs signoff on every configuration in signoff/
 make layout   # the drawn core and its extraction, in build/layout/
+make layout-rc  # the core extracted with wire resistance, and ac, noise and cmrr at tt on both extractions
 make test     # unit tests of the benches' measurement code, the model and the generators
 make logic    # the sequencer's Icarus benches
 make flow     # the sequencer through the stock ORFS flow, with sign-off timing at two corners
 make crossed  # each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.md
+make headroom # vds - vdsat of the front end's sources and cascodes, for the datasheet's operating-point table
 make plots    # the datasheet's curves, after make signoff
 ```
 

@@ -37,7 +37,7 @@ The sequencer makes the wake mode. When wake rises it passes two synchroniser fl
 
 ## Wake-up
 
-The sequence below is read from the wake bench at tt with the sequencer on transistors (edges at half swing) and from the model bench's block runs and its held channel run at tt, all with the extracted core.
+The sequence below is read from the wake bench at tt with the sequencer on transistors (edges at half swing) and from the model bench's block runs and its held channel run at tt, all with the extracted core. The bias start and settling times come from the run before the bias reversal; with it the model gives the bias start at 0.90 us after en at tt (0.76 to 1.04 us over the corners).
 
 | Step | Time from the wake request | What sets it |
 |---|---|---|
@@ -47,73 +47,148 @@ The sequence below is read from the wake bench at tt with the sequencer on trans
 | C_diff slewed to its 0.22 V | 1.55 us (0.49 us of slewing) | C_diff dV over half the boosted tail (88.6 uA) |
 | output within 5 mV of its boost-mode value | 1.71 us | settling at tau = 2 C / (A1 g0) = 40 ns |
 | boost falls, ready rises | 2.05 us (2.25 us edge) | hold_cycles = 100 |
-| output stays within 5 mV of its read value | 2.05 us | the release error (1.3 mV) decays with the read loop (tau 10.2 us) |
+| output stays within 5 mV of its read value | 2.05 us | the release error (1.1 mV) decays with the read loop (tau 10.4 us) |
 
 Note that the bias start and the slewing come one after the other, because M1 and M2 carry no current until the gates are up. Only the hold sets the wake time, since every step before it ends with some 0.3 us to spare at tt and 0.2 us at slow_hot (boosted settling of the transistors at 1.82 us).
 
 ![Wake-up at tt](wake.png)
 
-The wake time is measured from the wake request until outp - outn stays within 5 mV of its read-mode operating point, and only the time after boost falls counts. The wake bench watches the output for 152 us after the release, five times the slowest read-mode time constant, and then reads a 10 MHz tone. With hold_cycles = 100 the output never leaves the window after the release at any corner, so the wake time is the hold plus the synchroniser. The release itself moves the output by 1.3 to 2.0 mV over the corners (release_error), and under mismatch the shift between the boost and read equilibria stays under 0.87 mV (release_step, 30 samples at tt).
+The wake time is measured from the wake request until outp - outn stays within 5 mV of its read-mode operating point, and only the time after boost falls counts. The wake bench watches the output for 152 us after the release, five times the slowest read-mode time constant, and then reads a 10 MHz tone. With hold_cycles = 100 the output never leaves the window after the release at any corner, so the wake time is the hold plus the synchroniser. The release itself moves the output by 1.1 to 2.2 mV over the corners (release_error), and under mismatch the shift between the boost and read equilibria stays under 1.45 mV in both directions (release_step and release_step_reversed, 30 samples at tt), close to its 1.5 mV. That shift was 0.87 mV before the bias reversal and the midpoint reference, and the cause of the rise has not been traced.
 
 The hold must cover the boosted settling. The table gives the fewest hold cycles after which the model's output stays inside the window from the release on, with the boosted settling time of the model and of the transistors (model bench, extracted core, boost held from 0.25 us, times from the request at 0.2 us). The model settles a little later than the transistors at every corner, so its minimum hold errs long.
 
 | Corner | Fewest hold cycles (model) | Boosted settling, model | Boosted settling, transistors | Difference |
 |---|---|---|---|---|
-| tt | 85 | 1.742 us | 1.708 us | 2.0% |
-| slow_cold | 92 | 1.871 us | 1.806 us | 3.6% |
-| slow_hot | 95 | 1.937 us | 1.823 us | 6.2% |
-| fast_hot | 81 | 1.658 us | 1.615 us | 2.6% |
-| fast_cold | 79 | 1.611 us | 1.600 us | 0.7% |
+| tt | 80 | 1.647 us | 1.544 us | 6.7% |
+| slow_cold | 90 | 1.848 us | 1.834 us | 0.7% |
+| slow_hot | 90 | 1.847 us | 1.821 us | 1.5% |
+| fast_hot | 72 | 1.475 us | 1.381 us | 6.9% |
+| fast_cold | 73 | 1.493 us | 1.422 us | 5.0% |
 
 The default of 100 cycles leaves five cycles (0.10 us) over the model's worst corner, slow_hot. A shorter hold does not make the channel faster, because the error left at the release then decays with the read loop's 6.5 to 18 us time constant.
+
+## Bias direction and the element midpoint
+
+The element bias is an H-bridge of four cascoded sources. top_p pushes 5.5 mA into inp and top_n into inn, bottom_p pulls it out of inp and bottom_n out of inn. dir = 0 selects top_p and bottom_n, and dir = 1 selects top_n and bottom_p. Both tops run from one 1/25 replica and both bottoms from another, so the two directions carry the same current within the mirror mismatch. An unselected source has its gate and cascode gate clamped to its own rail behind its own filter, and that filter's boost bypass stays open, so the clamp never reaches the shared replica line. Static NOR gates on vdd combine en, boost and dir for each pair. Nothing switches in the element, signal or servo path.
+
+The output's sign for a given change of the element's resistance follows dir. The channel does not invert it back, because that would put a switch in the signal path, so the controller takes the sign from the dir it drives.
+
+The servo's common-mode feedback holds the mean of g1 and g2 at vcm. midpoint_ref makes vcm as a replica of XM1 on top of a poly resistor that carries a bandgap-ratio current: the VBE of the kit's parasitic PNPs and their delta-VBE, each over a resistor of the same poly. Because the replica matches XM1's gate-source voltage, the element midpoint (node mid of the benches) sits at that current times the resistor, with neither the poly sheet nor a temperature slope. The reference has its own start-up and draws nothing in power-down.
+
+The midpoint in read mode, the error left at the release after a start from power-down, and the reference amplifier's loop phase margin (midpoint, midpoint_start and midpoint_stab benches, CI run, extracted core). Both directions give the same midpoint to 0.1 mV.
+
+| Corner | Midpoint, mV (both directions) | Start-up error at the release, mV | Loop phase margin, deg |
+|---|---|---|---|
+| tt | 819.3 | 0.56 | 84.7 |
+| slow_cold | 808.3 | 1.19 | 90.6 |
+| slow_hot | 822.3 | 0.48 | 89.8 |
+| fast_hot | 832.4 | 0.32 | 80.8 |
+| fast_cold | 815.4 | 0.80 | 69.2 |
+
+## Direction change
+
+A direction change is a dir edge at the sequencer's input. The bench (dir_change) starts in read mode in one direction, drives the channel's dir and boost together at the clock edge where the synchronised dir will arrive (50 ns after the request), holds boost for 100 cycles and watches the output for 152 us after the release, as the wake bench does. The sequencer's direction input is not built yet, so the bench drives dir and boost from pulses timed as the sequencer will.
+
+At every corner the output stays within 5 mV of its new read value from the release on, so the time is the synchroniser and the hold, as for the wake. The new sources' current shows that the selected pair comes up during the hold (dir_change bench, CI run, extracted core).
+
+| Corner | Direction change, dir 0 to 1 / 1 to 0, us | Least current of the new sources, last 0.5 us of the hold, mA |
+|---|---|---|
+| tt | 2.05 / 2.05 | 5.54 / 5.54 |
+| slow_cold | 2.05 / 2.05 | 5.41 / 5.41 |
+| slow_hot | 2.05 / 2.05 | 5.46 / 5.46 |
+| fast_hot | 2.05 / 2.05 | 5.61 / 5.61 |
+| fast_cold | 2.05 / 2.05 | 5.61 / 5.61 |
+
+## Supply rejection
+
+Supply rejection is the differential gain from the element against the gain from vdd, both at the output (psrr bench, .ac with the drive on the fixture's vdd source). The top sources' gate and cascode lines follow vdd through filter capacitors returned to vdd, and the replicas' legs are long or cascoded, so the element current hardly moves with vdd.
+
+Figures are input-referred (psrr bench, CI run, extracted core). On the schematic the two directions give the same figure. On the extracted core dir = 1 is 4 to 16 dB lower, so the drawn core adds a difference between its two sides that vdd reaches, which has not been traced. At fast_hot with dir = 1 the 10 MHz figure misses the 60 dB row by 0.3 dB.
+
+| Corner | 100 kHz, dir 0 / 1, dB | 10 MHz, dir 0 / 1, dB |
+|---|---|---|
+| tt | 70.1 / 63.8 | 74.6 / 62.7 |
+| slow_cold | 67.4 / 63.9 | 76.1 / 64.3 |
+| slow_hot | 66.4 / 61.9 | 71.5 / 61.3 |
+| fast_hot | 68.0 / 61.1 | 69.7 / 59.7 |
+| fast_cold | 71.7 / 63.8 | 74.5 / 62.4 |
+
+## Operating points of the front end
+
+vds - vdsat of every current source and cascode of the front end in read mode, with dir = 0 (headroom bench, schematic, `make headroom`). With dir = 1 the same figures move to the mirrored devices (top_n for top_p, bottom_p for bottom_n, and the n-side stage devices for the p-side ones).
+
+| Device | tt | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| XMtop_p (element, top source) | 402 | 340 | 199 | 282 | 573 |
+| XMtop_p_casc (its cascode) | 673 | 446 | 502 | 1017 | 808 |
+| XMbottom_n (element, bottom sink) | 86 | 117 | 32 | 44 | 129 |
+| XMbottom_n_casc (its cascode) | 156 | 114 | 187 | 187 | 106 |
+| XM1 (input pair) | 232 | 245 | 163 | 207 | 291 |
+| XM2 (input pair) | 242 | 255 | 173 | 216 | 300 |
+| XM3 (pair cascode) | 1444 | 1085 | 1213 | 1775 | 1631 |
+| XM4 (pair cascode) | 1659 | 1295 | 1425 | 1994 | 1849 |
+| XMsink_p (stage sink) | 188 | 217 | 124 | 145 | 243 |
+| XMsink_p_casc | 375 | 335 | 408 | 407 | 320 |
+| XMsink_n | 177 | 205 | 113 | 134 | 230 |
+| XMsink_n_casc | 157 | 121 | 193 | 186 | 100 |
+| XMinject_p (injection) | 290 | 308 | 179 | 226 | 389 |
+| XMinject_p_casc | 782 | 436 | 635 | 1144 | 905 |
+| XMinject_n | 296 | 315 | 185 | 232 | 395 |
+| XMinject_n_casc | 992 | 640 | 841 | 1357 | 1118 |
+
+Every source and cascode is in saturation at every corner. The thinnest is the bottom sink's main device at slow_hot (32 mV), and the injection sources keep at least 179 mV.
 
 ## Electrical characteristics
 
 Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, high poly resistance and MIM capacitance), slow_hot (ss, 3.0 V, 85 C, low resistance, high capacitance), fast_hot (ff, 3.6 V, 85 C, both low) and fast_cold (ff, 3.6 V, 0 C, high resistance, low capacitance). The worst corner is the one nearest its limit.
 
-Every row of the specification is below, with the project's own rows after them. Figures come from `signoff run signoff/hoist.toml` (extracted input stage core) unless the source column says otherwise.
+Every row of the specification and of the project is below. Figures come from the CI run of `signoff run signoff/hoist.toml` with the input stage core extracted. The tt column gives the worst sample where a row has samples.
 
-| Row | Limit | tt | Worst corner | Source |
-|---|---|---|---|---|
-| Input noise at 10 MHz (noise_10meg) | at most 3 nV/rtHz | 1.47 | 1.74 at slow_hot | noise bench, extracted |
-| Gain at 10 MHz (gain_10meg) | 28 to 34 dB | 31.26 | 28.65 at slow_hot, 33.06 at fast_cold | ac bench, extracted |
-| Upper -3 dB point (f_high) | at least 50 MHz | 86.1 | 76.2 at fast_cold | ac bench, extracted |
-| Lower -3 dB point, read mode (f_low) | at most 30 kHz | 14.5 | 22.6 at fast_cold | ac bench, extracted |
-| Wake-up with the sequencer (wake) | at most 3 us | 2.051 | 2.051 at tt, slow_cold and slow_hot | wake bench with the sequencer on transistors, extracted |
-| CMRR at 10 MHz under mismatch (cmrr_10meg, 30 samples at tt) | at least 40 dB | 51.7 (worst sample) | 51.7 at tt | cmrr bench, extracted |
-| Active power (power_active, tt only) | at most 120 mW | 56.4 | | power bench with the sequencer, extracted |
-| Power-down current, vdd and vccd (current_pd, fast_hot only) | at most 10 uA | | 1.57 at fast_hot (1.51 of it from vccd) | power bench with the sequencer clocked, extracted |
-| Input noise at 500 kHz (noise_500k, stretch) | at most 5 nV/rtHz | 3.76 | 4.55 at fast_hot | noise bench, extracted |
-| Wake-up within 1 us (wake_1us, stretch) | at most 1 us | **2.051** | **2.051** at tt, missed | wake bench, extracted |
-| Model wake time against the transistors' (model_wake) | at most 15% | 0 | 0 at every corner | model bench, model and extracted |
-| Tone gain after wake-up (read_typical, read) | 28 to 34 dB | 31.26 | 28.65 at slow_hot | wake bench, extracted |
-| Servo differential phase margin (servo_stability) | at least 60 deg | 85.0 | 83.0 at fast_cold | stab bench, extracted |
-| Servo common-mode phase margin (cmfb_stability) | at least 60 deg | 82.1 | 77.9 at fast_hot | stab bench, extracted |
-| Sequencer bench failures (sequencer_bench) | 0 | 0 | | logic bench, Icarus on the RTL (609,134 checks) |
-| Sequencer routing and antenna violations (flow_violations) | 0 | 0 | | flow bench, routed layout |
-| Worst slack at the slow corner, 5% derate (slack_slow) | at least 0 ns | | 1.089 | flow bench, ss_100C_1v60, routed with parasitics |
-| Worst slack at the fast corner, 5% derate (slack_fast) | at least 0 ns | | 0.152 (hold) | flow bench, ff_n40C_1v95, routed with parasitics |
-| Equilibrium shift between boost and read (release_step, 30 samples at tt) | at most 1.5 mV | 0.87 (worst sample) | | release bench, extracted |
-| Output error just after the release (release_error) | at most 3.5 mV | 1.35 | 2.04 at slow_hot | wake bench with the sequencer, extracted |
-| Wake-up under mismatch (wake_mismatch, 10 samples a corner) | at most 3 us | 2.05 | 2.05 in all 50 samples | pulsed wake bench, extracted |
-| CMRR under mismatch at every corner (cmrr_corners, 30 samples a corner) | at least 40 dB | 51.7 | 44.3 at slow_hot (sample 16) | cmrr bench, extracted |
-| CMRR under mismatch at slow_cold heated to 85 C (cmrr_slow_hot_slow_passives, 30 samples) | at least 40 dB | | 41.7 (sample 13) | cmrr bench, extracted |
-| Common-mode phase margin at fast_hot with vdd at 3.0 V (cmfb_stability_low_supply) | at least 60 deg | | 77.8 | stab bench, extracted |
-| Model boosted settling against the transistors' (model_settle) | at most 15% | 2.0 | 6.2 at slow_hot | model bench, model and extracted |
+| Row (bench), unit | Limit | tt | Worst corner |
+|---|---|---|---|
+| noise_10meg (noise), nV/rtHz | at most 3 | 1.522 | 1.785 slow_hot |
+| gain_10meg (ac), dB | 28 to 34 | 31.32 | 28.7 fast_hot, 33.09 fast_cold |
+| f_high (ac), MHz | at least 50 | 85.77 | 76.01 fast_cold |
+| f_low (ac), kHz | at most 30 | 14.27 | 22.21 fast_cold |
+| wake (wake, sequencer on transistors), us | at most 3 | 2.051 | 2.051 tt |
+| cmrr_corners (cmrr, 30 samples a corner), dB | at least 40 | 49.66 (worst sample) | 43.59 slow_hot sample 26 |
+| cmrr_reversed (cmrr, dir = 1, 30 samples a corner), dB | at least 40 | 45.1 (worst sample) | 42.9 fast_hot, dir = 1 sample 3 |
+| cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 |  | 49.27 slow_cold at 85 C sample 20 |
+| power_active (power), mW | at most 120 | 57.35 | 57.35 tt |
+| current_pd (power, clocked sequencer and its clock pin), uA | at most 10 |  | 2.314 fast_hot |
+| midpoint (midpoint, both directions), mV | 770 to 870 | 819.3 | 808.3 slow_cold, dir = 0, 832.4 fast_hot, dir = 0 |
+| midpoint_start (midpoint_start), mV | at most 10 | 0.5618 | 1.192 slow_cold |
+| midpoint_stability (midpoint_stab), deg | at least 60 | 84.66 | 69.16 fast_cold |
+| psrr_100k (psrr, both directions), dB | at least 60 | 63.75 to 70.09 | 61.11 fast_hot, dir = 1 |
+| psrr_10meg (psrr, both directions), dB | at least 60 | 62.66 to 74.58 | **59.72** fast_hot, dir = 1 |
+| dir_change (dir_change, both ways), us | at most 3 | 2.05 | 2.05 tt, dir = 0 |
+| dir_change_current (dir_change), mA | at least 5 | 5.538 | 5.408 slow_cold, dir = 0 |
+| release_step (release, 30 samples at tt), mV | at most 1.5 | 1.435 (worst sample) | 1.435 tt sample 12 |
+| release_step_reversed (release, dir = 1, 30 samples at tt), mV | at most 1.5 | 1.447 (worst sample) | 1.447 tt, dir = 1 sample 12 |
+| release_error (wake), mV | at most 3.5 | 1.095 | 2.162 fast_cold |
+| wake_mismatch (wake_pulsed, 10 samples a corner), us | at most 3 | 2.05 (worst sample) | 2.05 tt sample 1 |
+| model_wake (model), % | at most 15 | 0 | 0 tt |
+| model_settle (model), % | at most 15 | 6.715 | 6.867 fast_hot |
+| servo_stability, cmfb_stability (stab), deg | at least 60 | 85.06 | 83.14 fast_cold |
+| wake_1us (wake), us, stretch | at most 1 | **2.051** | **2.051** at every corner |
+| noise_500k (noise), nV/rtHz, stretch | at most 5 | 3.781 | 4.508 fast_hot |
+| sequencer_bench (logic), failures | 0 | 0 (609,134 checks) | |
+| flow_violations, slack_slow_ns, slack_fast_ns (flow) | 0, at least 0, at least 0 | | 0, 1.089 (ss_100C_1v60), 0.152 hold (ff_n40C_1v95) |
+| gain_10meg_reversed, f_high_reversed, f_low_reversed, noise_10meg_reversed (ac and noise, dir = 1) | as the rows above | as dir = 0 | as dir = 0 to four digits |
 
 Figures in bold miss their limit. The drawn core's own configuration (signoff/input_stage.toml) holds noise_10meg to the same 3 nV/rtHz, and its run gives the same figures.
 
 Each block's shortest bench also ran once at eleven crossings of the process, supply, temperature and passive ranges that the corners above leave out (`make crossed`, doc/crossed_corners.md). Every row holds at each of them. The thinnest are gain, 28.37 dB at ff, 3.0 V and 85 C, and CMRR, 40.2 dB in the worst of 30 samples at ff, 3.0 V and 85 C with high poly resistance.
 
-The model (model/hoist_model.py) takes its parameters from block runs at each corner and is compared with the transistors on the wake and settling times above. Its small-signal figures, beside the channel's (model bench and ac and noise benches, extracted core):
+The model (model/hoist_model.py) takes its parameters from block runs at each corner and is compared with the transistors on the wake and settling times above. Its small-signal figures, beside the channel's in brackets (model bench and ac and noise benches, CI run, extracted core):
 
 | Corner | Gain, dB | f_high, MHz | f_low, kHz | Noise at 10 MHz, nV/rtHz | Noise at 500 kHz, nV/rtHz |
 |---|---|---|---|---|---|
-| tt | 31.37 (31.26) | 77.8 (86.1) | 15.7 (14.5) | 1.46 (1.47) | 3.71 (3.76) |
-| slow_cold | 32.91 (32.87) | 66.8 (77.5) | 16.5 (15.4) | 1.34 (1.34) | 3.29 (3.32) |
-| slow_hot | 28.82 (28.65) | 84.6 (97.8) | 8.9 (8.3) | 1.72 (1.74) | 4.14 (4.19) |
-| fast_hot | 28.89 (28.67) | 93.1 (99.3) | 13.2 (12.0) | 1.71 (1.73) | 4.47 (4.55) |
-| fast_cold | 33.15 (33.06) | 72.5 (76.2) | 24.6 (22.6) | 1.34 (1.34) | 3.57 (3.63) |
+| tt | 31.42 (31.32) | 77.5 (85.77) | 15.4 (14.27) | 1.512 (1.522) | 3.732 (3.781) |
+| slow_cold | 33.01 (32.97) | 66.6 (77.19) | 16.23 (15.19) | 1.379 (1.385) | 3.35 (3.383) |
+| slow_hot | 28.83 (28.72) | 84.26 (97.34) | 8.711 (8.113) | 1.768 (1.785) | 4.126 (4.177) |
+| fast_hot | 28.89 (28.7) | 92.63 (98.84) | 12.88 (11.77) | 1.764 (1.783) | 4.424 (4.508) |
+| fast_cold | 33.18 (33.09) | 72.23 (76.01) | 24.11 (22.21) | 1.387 (1.392) | 3.602 (3.66) |
 
 The model reads the upper band edge 5 to 14% low, because the second stage's input conductance turns negative above about 30 MHz, which three real poles cannot show.
 
