@@ -33,7 +33,7 @@ The wake bench with the sequencer takes about ten minutes a run, so it ran only 
 
 ## Results
 
-All figures come from `make crossed` after the mends below, with the extracted core (stab from a rerun of its bench alone after the bench's last change). Every row of the specification holds at every crossing. The locked corners are in the datasheet.
+These are the figures of the channel before the bias reversal. All figures come from `make crossed` after the mends below, with the extracted core (stab from a rerun of its bench alone after the bench's last change). Every row of the specification holds at every crossing. The locked corners are in the datasheet.
 
 | Crossing | Gain, dB | f_high, MHz | f_low, kHz | Noise 10 MHz, nV/rtHz | Noise 500 kHz, nV/rtHz | Servo PM, deg | CMFB PM, deg | Release error, mV | CMRR worst of 30, dB | Active power, mW | Power-down, uA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -54,6 +54,26 @@ Bold marks the crossing nearest each limit. The limits are 28 to 34 dB, at least
 With the sequencer on transistors, the wake bench woke the channel in 2.051 us at slow_hot_slow_passives, sf_cold and fast_hot_low_supply, with release errors of 2.79, 1.81 and 1.23 mV and tone gains of 31.51, 33.10 and 28.37 dB. bias_en rose at 0.2509 to 0.2512 us and boost fell at 2.2506 to 2.2510 us, so the sequencer and both level shifters kept their timing at the low logic supply. With ten mismatch samples at each of slow_hot_slow_passives and fs_hot, the pulsed wake bench woke in 2.05 us in all 20, with release errors of 1.98 to 3.62 mV, inside the 5 mV window.
 
 The routed sequencer, timed with its own parasitics and a 5% derate, has 1.100 ns of worst slack at ss_n40C_1v60 (slow and cold) and 0.166 ns at ff_100C_1v95 (fast and hot), both on hold of the clk group, against 1.089 and 0.152 ns at the flow's own ss_100C_1v60 and ff_n40C_1v95. Setup slack is at least 6.9 ns at all four. The kit's Liberty files come at fixed points, so these two are the nearest to the crossings, and both reach outside the 0 to 85 C range.
+
+## With the bias reversed and the midpoint held
+
+After the H-bridge, the midpoint reference and the lower sink degeneration went in, the ac, psrr and midpoint benches ran again at every crossing in both directions, and cmrr with 30 samples in both directions. Gain and the band edges are the same in both directions to four digits, and so is the midpoint, so the table gives them once. These runs used the extracted core. Noise, stab, release, power, the pulsed wake and the wake with the sequencer were not rerun at the crossings for this change.
+
+| Crossing | Gain, dB | f_high, MHz | f_low, kHz | Midpoint, mV | Supply rejection 100 kHz, dir 0 / 1, dB | Supply rejection 10 MHz, dir 0 / 1, dB | CMRR worst of 30, dir 0 / 1, dB |
+|---|---|---|---|---|---|---|---|
+| fast_hot_low_supply | 28.45 | 96.3 | 10.6 | 824.5 | 66.5 / 60.6 | 68.8 / **59.2** | 47.2 / 44.4 |
+| fast_hot_low_supply_high_res | 31.30 | 75.8 | 14.1 | 809.7 | 65.6 / **59.8** | 64.8 / **58.6** | 47.5 / 41.4 |
+| fast_cold_low_supply | 32.77 | 74.5 | 19.8 | 810.6 | 67.1 / 62.4 | 73.3 / 61.9 | 48.7 / 45.1 |
+| slow_cold_high_supply | 33.47 | 79.0 | 17.2 | 811.4 | 70.9 / 65.7 | 78.0 / 65.1 | 48.5 / 45.2 |
+| slow_cold_fast_passives | 30.02 | 92.9 | 14.0 | 820.5 | 64.1 / 61.9 | 74.8 / 61.6 | 44.3 / 47.2 |
+| slow_hot_slow_passives | 31.62 | 77.4 | 10.9 | 806.5 | 66.4 / 61.7 | 68.2 / 61.3 | 49.3 / 42.8 |
+| fast_hot_slow_passives | 31.66 | 81.7 | 12.7 | 816.1 | 72.1 / 63.3 | 70.0 / 61.9 | 45.6 / 40.5 |
+| sf_cold | 33.14 | 76.2 | 22.0 | 815.4 | 70.9 / 63.9 | 74.3 / 62.5 | 50.6 / 43.9 |
+| sf_hot | 28.63 | 99.7 | 8.5 | 825.5 | 66.7 / 61.6 | 70.3 / 60.9 | 45.0 / 45.2 |
+| fs_hot | 28.62 | 97.7 | 8.1 | 822.1 | 68.7 / 62.2 | 70.1 / 61.0 | 46.0 / 44.9 |
+| fs_cold | 33.12 | 75.3 | 21.1 | 813.6 | 71.5 / 64.2 | 75.5 / 62.9 | 50.3 / 44.1 |
+
+Figures in bold miss their limit. The midpoint stays within 0.82 V +6/-14 mV at every crossing. CMRR holds 40 dB in every sample at every crossing. The worst is 40.5 dB at fast_hot_slow_passives with the bias reversed, and the crossing that gave 40.2 dB before now gives 47.5 dB with dir = 0 and 41.4 dB with dir = 1. The 45 dB target is missed at most crossings with the bias reversed. The same runs heated to 85 C, which the project's row at slow_cold asks for, gave 40.4 dB at worst (sf_cold at 85 C with dir = 1). Supply rejection with the bias reversed falls below 60 dB at the two fast, hot, low-supply crossings (58.6 and 59.2 dB at 10 MHz), the same direction and corner family where the locked fast_hot corner misses by 0.3 dB. With dir = 0 every crossing keeps 64 dB or more. Both directions give the same figure on the schematic, so the drawn core adds a difference between its two sides that vdd reaches, which has not been traced.
 
 ## What failed, and the mends
 
