@@ -178,7 +178,7 @@ Every row of the specification and of the project is below. Figures come from th
 
 Figures in bold miss their limit. The drawn core's own configuration (signoff/input_stage.toml) holds noise_10meg to the same 3 nV/rtHz, and its run gives the same figures.
 
-Each block's shortest bench also ran once at eleven crossings of the process, supply, temperature and passive ranges that the corners above leave out (`make crossed`, doc/crossed_corners.md). Every row holds at each of them. The thinnest are gain, 28.37 dB at ff, 3.0 V and 85 C, and CMRR, 40.2 dB in the worst of 30 samples at ff, 3.0 V and 85 C with high poly resistance.
+Each block's shortest bench also ran at eleven crossings of the process, supply, temperature and passive ranges that the corners above leave out (`make crossed`, doc/crossed_corners.md). With the bias reversed and the midpoint held, the ac, psrr, midpoint and cmrr benches ran again there in both directions. Gain (28.45 to 33.47 dB), the band edges, the midpoint (806 to 826 mV) and CMRR (40.5 dB in the worst of 30 samples, fast devices hot at 3.6 V with slow passives and the bias reversed) hold at every crossing. Supply rejection with the bias reversed falls to 58.6 dB at 10 MHz at the two fast, hot crossings at 3.0 V.
 
 The model (model/hoist_model.py) takes its parameters from block runs at each corner and is compared with the transistors on the wake and settling times above. Its small-signal figures, beside the channel's in brackets (model bench and ac and noise benches, CI run, extracted core):
 
