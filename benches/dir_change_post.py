@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, held_current, read_columns, read_op, release_error, tone_gain_db, wake_events, \
-    wake_time
+from measure import MeasureError, boost_edges, held_current, read_columns, read_op, release_error, tone_gain_db, \
+    wake_events, wake_time
 
 # output window around the new read-mode value
 WINDOW = 5e-3
@@ -39,9 +39,8 @@ def main():
         # the request edge falls when the run starts in dir = 1, so it is taken as a move off its start
         request = np.abs(wave["request"] - wave["request"][0])
         signals = (wave["out"], request, wave["boost"], wave["sig"])
-        t_request, t_release, t_tone = wake_events(time, *signals[1:])
-        boost_level = 0.5 * (np.min(wave["boost"]) + np.max(wave["boost"]))
-        t_boost = time[np.nonzero(wave["boost"] > boost_level)[0][0]]
+        _, _, t_tone = wake_events(time, *signals[1:])
+        t_boost, t_release = boost_edges(time, wave["boost"])
         if abs(t_release - t_boost - BOOST_HOLD) > HOLD_TOLERANCE:
             raise MeasureError(f"boost was held {(t_release - t_boost) * 1e6:.4g} us, not the "
                                f"{BOOST_HOLD * 1e6:.4g} us of hold_cycles = 100")

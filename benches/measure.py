@@ -128,14 +128,19 @@ def wake_events(time, wake, boost, sig):
     return t_request, t_release, t_tone
 
 
+def boost_edges(time, boost):
+    """Times at half swing of the first rise of boost and of its next fall."""
+    _check_waveform(time, boost)
+    level = _mid_level(boost, "boost")
+    t_boost = crossing(time, boost, level, rising=True)
+    return t_boost, crossing(time, boost, level, rising=False, after=t_boost)
+
+
 def sequencer_edges(time, en, boost):
     """Times at half swing of the first rise of en, and of the first rise and fall of boost."""
     _check_waveform(time, en, boost)
     t_enable = crossing(time, en, _mid_level(en, "en"), rising=True)
-    boost_level = _mid_level(boost, "boost")
-    t_boost = crossing(time, boost, boost_level, rising=True)
-    t_release = crossing(time, boost, boost_level, rising=False, after=t_boost)
-    return t_enable, t_boost, t_release
+    return (t_enable,) + boost_edges(time, boost)
 
 
 def wake_time(time, out, wake, boost, sig, out_read, window):
@@ -257,9 +262,7 @@ def held_current(time, current, boost, span):
     near zero.
     """
     _check_waveform(time, current, boost)
-    level = _mid_level(boost, "boost")
-    t_boost = crossing(time, boost, level, rising=True)
-    t_release = crossing(time, boost, level, rising=False, after=t_boost)
+    t_boost, t_release = boost_edges(time, boost)
     if t_release - t_boost < span:
         raise MeasureError(f"boost was held {(t_release - t_boost) * 1e6:.3g} us, shorter than the "
                            f"{span * 1e6:.3g} us span")
