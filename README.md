@@ -87,7 +87,7 @@ The wake bench stops the clock seven cycles after ready and holds it low for the
 
 ### CI time
 
-.ci/run must stay under 10,000 s of CPU on an idle machine, so that it lands on a 2-core machine within 120 minutes. The last whole run, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 27 min 24 s on 8 cores and 10,712 s of CPU (10,548 s user, 164 s system), so it misses the budget by 7% and stands in signoff/pending. The bias reversal added the direction change, the supply rejection, the midpoint benches and every front-end row in the second direction, and each transient step got about 1.75 times dearer with the bridge's filters and the midpoint reference. Device bypass moved the wake figures by millivolts, so only the power bench takes it. The fast_hot power run ends after its power-down window, and the long transients take a 40 ns step limit over their quiet windows, which left every figure of the pulsed wake bench unchanged at tt and slow_hot. Together these took the whole sign-off from 15,875 s to the figure above. The largest costs are now the 50 pulsed wake samples, the five wake runs with the sequencer on transistors and the 330 CMRR samples, whose operating points each take about 3,950 Newton iterations because direct Newton fails and ngspice steps gmin.
+.ci/run must stay under 10,000 s of CPU on an idle machine, so that it lands on a 2-core machine within 120 minutes. The last whole run, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 27 min 24 s on 8 cores and 10,712 s of CPU (10,548 s user, 164 s system). A second whole run of the same benches on the same idle machine, after a change to a post-script's arithmetic alone, took 32 min 36 s and 12,863 s, and the 20% between the two is not explained. Either way CI misses the budget, and it stands in signoff/pending. The bias reversal added the direction change, the supply rejection, the midpoint benches and every front-end row in the second direction, and each transient step got about 1.75 times dearer with the bridge's filters and the midpoint reference. Device bypass moved the wake figures by millivolts, so only the power bench takes it. The fast_hot power run ends after its power-down window, and the long transients take a 40 ns step limit over their quiet windows, which left every figure of the pulsed wake bench unchanged at tt and slow_hot. Together these took the whole sign-off from 15,875 s to the figure above. The largest costs are now the 50 pulsed wake samples, the five wake runs with the sequencer on transistors and the 330 CMRR samples, whose operating points each take about 3,950 Newton iterations because direct Newton fails and ngspice steps gmin.
 
 ## Use
 
