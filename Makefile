@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff layout layout-rc sequencer test sim headroom wake-mismatch logic flow crossed plots pending clean
+.PHONY: all signoff layout layout-rc sequencer test sim headroom wake-mismatch nodesets logic flow crossed plots pending clean
 
 all: signoff
 
@@ -100,6 +100,11 @@ sim: sequencer
 # directions, on the schematic, for the datasheet's operating-point table
 headroom:
 	signoff sim signoff/hoist.toml headroom --corner tt,slow_cold,slow_hot,fast_hot,fast_cold --at dir=0,1 --schematic -j $(CORES) --out build/headroom
+
+# the small-signal benches' read-mode nodesets, after any netlist change
+nodesets:
+	signoff sim signoff/hoist.toml op_seed --corner slow_cold --at dir=0,1 --samples 0 --out build/nodesets
+	$(PYTHON) tools/nodesets.py build/nodesets/spec/op_seed/slow_cold_dir_0.0/op_seed.dat build/nodesets/spec/op_seed/slow_cold_dir_1.0/op_seed.dat benches/nodesets.spice
 
 # the pulsed wake bench with its ten mismatch samples at tt
 wake-mismatch:

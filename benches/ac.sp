@@ -2,6 +2,10 @@ Hoist ac bench: gain and band edges in read mode
 .include ../netlist/hoist_channel.spice
 .include fixture.spice
 
+* Read-mode starting point. From ngspice's junction start each op fell back to gmin
+* stepping, about 2,700 iterations; from here it takes 12 to 35.
+.include nodesets.spice
+
 xchan vdd vccd vss iref en boost dir inp inn outp outn hoist_channel
 
 * bias direction, 0 unless the row sets it

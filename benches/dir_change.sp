@@ -29,11 +29,12 @@ Vboost boost_drive 0 dc 0 pwl(0 0 {t_change} 0 {t_change + edge} {vdd_dig} {t_re
 
 Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 
-* Step pacing, as on the pulsed wake bench: an edge every 2 ns from the change to
-* 0.5 us past the release, and over the tone.
-.param pace = 2n
-Vpace_change pace_mid 0 pulse(0 1 {t_change} {pace} {pace} {pace} {4 * pace} 320)
-Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace} {pace} {pace} {4 * pace} 260)
+* Step pacing, as on the pulsed wake bench: an edge every 4 ns from the change to
+* 0.5 us past the release, and every 16 ns over the tone.
+.param pace = 4n
+.param pace_tone = 16n
+Vpace_change pace_mid 0 pulse(0 1 {t_change} {pace} {pace} {pace} {4 * pace} {640n / pace})
+Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace_tone} {pace_tone} {pace_tone} {4 * pace_tone} {520n / pace_tone})
 Rpace pace 0 1k
 
 * KLU, as on the wake benches; the deck runs no .noise, which KLU breaks

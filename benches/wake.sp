@@ -39,12 +39,15 @@ Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 * Step pacing. ngspice takes one tmax for the whole run, so tmax is the coarse
 * limit of the quiet window: 40 ns, against read-mode time constants of 9 us and more.
 * On the pulsed wake bench at tt and slow_hot it left every figure as at 15 ns and
-* moved the quiet window by 5 uV at most, with 30% fewer points. These pulses put an edge every 2 ns from
-* the enable to 0.5 us past the release, and over the tone, where the steps stay
-* near 1 ns.
+* moved the quiet window by 5 uV at most, with 30% fewer points. These pulses put
+* an edge every 2 ns from the enable to 0.5 us past the release and every 16 ns
+* over the tone. The pulsed wake bench takes 4 ns over the wake, but here the
+* sequencer's counter needs the finer steps. With 4 ns it held boost for 102
+* cycles at fast_hot.
 .param pace = 2n
-Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} 320)
-Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace} {pace} {pace} {4 * pace} 260)
+.param pace_tone = 16n
+Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} {640n / pace})
+Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace_tone} {pace_tone} {pace_tone} {4 * pace_tone} {520n / pace_tone})
 Rpace pace 0 1k
 
 * KLU factors the matrix with the sequencer's cells about five times faster than

@@ -27,14 +27,20 @@ Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 * Step pacing. ngspice takes one tmax for the whole run, so tmax is the coarse
 * limit of the quiet window: 40 ns, against read-mode time constants of 9 us and more.
 * At tt and slow_hot it left every figure as at 15 ns and moved the quiet window
-* by 5 uV at most, with 30% fewer points. These pulses put an edge every 2 ns from
-* the enable to 0.5 us past the release, and over the tone, where the steps stay
-* near 1 ns.
+* by 5 uV at most, with 30% fewer points. These pulses put an edge every 4 ns from
+* the enable to 0.5 us past the release and every 16 ns over the tone. ngspice
+* restarts at first order with a tenth of the gap after each edge, so the steps
+* stay near 1 ns and 4 ns there.
 * At the coarse limit the boost-mode settling shows a step-to-step ringing of the
 * trapezoidal rule, about 1.5 mV at the output.
-.param pace = 2n
-Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} 320)
-Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace} {pace} {pace} {4 * pace} 260)
+* Against edges every 2 ns in both windows the pacing halves the points. At tt,
+* slow_hot and fast_hot the release error moved by 0.02 mV at most, the wake time
+* and the tone gain (to 0.01 dB) not at all, and the output after the release by
+* 0.03 mV at most.
+.param pace = 4n
+.param pace_tone = 16n
+Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} {640n / pace})
+Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace_tone} {pace_tone} {pace_tone} {4 * pace_tone} {520n / pace_tone})
 Rpace pace 0 1k
 
 * KLU, as in the wake bench; the deck runs no .noise, which KLU breaks.

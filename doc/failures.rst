@@ -531,3 +531,13 @@ Wake run thirteen times slower with the sequencer (wake bench, fast_hot, schemat
    which for the 152 us window would be over two hours a run. The deck stops
    the clock seven cycles after ready and uses KLU, which cut the factoring
    time about five times.
+
+Hold counter two cycles long with coarser step pacing (wake bench, fast_hot, extracted)
+   To save CPU the pacing edges over the wake went from every 2 ns to every
+   4 ns. On the pulsed wake bench, which has no sequencer, no figure moved by
+   more than 0.02 mV. With the sequencer on transistors tt, slow_cold,
+   slow_hot and fast_cold still counted 100 cycles, but at fast_hot boost
+   fell at 2.29 us instead of 2.25 us (102 cycles), and the post-processing
+   failed the run. The counter's flip-flops need the finer steps while the
+   clock runs. The wake bench keeps 2 ns over the wake and takes the coarser
+   pacing over the tone alone, after the clock has stopped.
