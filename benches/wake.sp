@@ -37,9 +37,9 @@ Rread_boost boost 0 1e12
 Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 
 * Step pacing. ngspice takes one tmax for the whole run, so tmax is the coarse
-* limit of the quiet window: 40 ns, against read-mode time constants of 9 us and more.
-* On the pulsed wake bench at tt and slow_hot it left every figure as at 15 ns and
-* moved the quiet window by 5 uV at most, with 30% fewer points. These pulses put
+* limit of the quiet window: 100 ns, against read-mode time constants of 9 us and
+* more. With Gear integration it moved no figure against 40 ns at tt, slow_cold and
+* fast_cold, and the quiet window by 9 uV at most, with 20% fewer points. These pulses put
 * an edge every 2 ns from the enable to 0.5 us past the release and every 16 ns
 * over the tone. The pulsed wake bench takes 4 ns over the wake, but here the
 * sequencer's counter needs the finer steps. With 4 ns it held boost for 102
@@ -75,7 +75,7 @@ alter rread_en = 1e12
 alter rread_boost = 1e12
 
 save outp outn wake_request en boost clk elem_p elem_sig
-tran 1n 157u 0 40n
+tran 1n 157u 0 100n
 let out = v(outp) - v(outn)
 let wake = v(wake_request)
 let en = v(en)
