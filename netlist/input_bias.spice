@@ -52,8 +52,13 @@ XRcasc_pair_n pair_casc_source_n inn vss sky130_fd_pr__res_high_po_1p41 l=25 $ 0
 * pair cascode filters
 * The gate capacitors return to inp and inn rather than to vss. The XM1 and XM2 drains then
 * follow their sources at every frequency, and a common-mode move sees no XM1 or XM2 gds.
-xfilt_pair_casc_gate_p vdd vss pair_casc_p pair_casc_gate_p inp boost_hv boost_hv_b bias_filter length=2000 units=1 $ 2 Mohm with 1.8 pF, 44 kHz
-xfilt_pair_casc_gate_n vdd vss pair_casc_n pair_casc_gate_n inn boost_hv boost_hv_b bias_filter length=2000 units=1 $ 2 Mohm with 1.8 pF, 44 kHz
+* x and y follow vdd, and they reach these lines through XM3 and XM4's gate-drain capacitance
+* and, in the drawn core, through 28 fF of wiring on the p line against 18 fF on the n line.
+* With one unit, 1 V on vdd at 10 MHz moved the gates 82 and 79 mV against their sources
+* (fast_hot), and the 3 mV between the sides reached x - y. Eight units with an eighth of the
+* resistance keep the 44 kHz corner and take both about sixfold down.
+xfilt_pair_casc_gate_p vdd vss pair_casc_p pair_casc_gate_p inp boost_hv boost_hv_b bias_filter length=250 units=8 $ 0.25 Mohm with 14.5 pF, 44 kHz, holds the gate within 13 mV of inp per volt of vdd at 10 MHz
+xfilt_pair_casc_gate_n vdd vss pair_casc_n pair_casc_gate_n inn boost_hv boost_hv_b bias_filter length=250 units=8 $ match the p line
 
 * sink gate filter
 xfilt_sink vdd vss sink_bias sink_gate vss boost_hv boost_hv_b bias_filter length=750 units=16 $ 0.75 Mohm with 29 pF, 7 kHz, large against the gate capacitance of both sinks
