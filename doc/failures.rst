@@ -183,6 +183,18 @@ Longer bottom cascodes spoiled the release (wake bench, slow_cold and slow_hot, 
    their gate filters made it worse. They went back to L = 0.5, and the supply
    rejection at fast_hot with the bias reversed stays pending.
 
+Supply rejection of 59.7 dB with the bias reversed (psrr bench, fast_hot, extracted core)
+   x and y follow vdd, and they reach the pair cascode gate lines through XM3
+   and XM4's gate-drain capacitance and, in the drawn core, through 28 fF of
+   wiring on the p line against 18 fF on the n line. With one 1.8 pF filter
+   unit, 1 V on vdd at 10 MHz moved the gates 82 and 79 mV against inp and
+   inn. The difference added to the common-mode path through the servo gates
+   with dir = 1 and took from it with dir = 0 (69.7 dB). Setting each
+   extracted capacitor to zero in turn in the psrr deck found it. The two
+   filters now have eight units behind 0.25 Mohm at the same corner, for
+   62.2 dB or more at 10 MHz over the corners in both directions, and the gain
+   rose about 0.3 dB.
+
 Midpoint amplifier's tail from the mirror gates (channel op, 16 corners)
    The operating point failed at one to five corners and fell back to a
    transient one with the bias filters unsettled, 0.714 V at slow_cold on a
