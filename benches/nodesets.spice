@@ -1,6 +1,6 @@
 * Read-mode nodesets of the small-signal benches, both bias directions
 * Written by tools/nodesets.py (make nodesets) from the op seed bench at slow_cold; do not edit.
-* netlist digest: 0819ebc7c6bd522d1af74394415024021c229d814816914ef8435c31e0b7fa16
+* netlist digest: f359829debe6379d0c469daf858b1b0294ea06ff773d907f11899c3fdc1bd9f0
 .nodeset v(vdd_supply)={dir > 0.5 ? 3 : 3}
 .nodeset v(boost)={dir > 0.5 ? 0 : 0}
 .nodeset v(boost_drive)={dir > 0.5 ? 0 : 0}
@@ -66,10 +66,10 @@
 .nodeset v(xchan.xelement.ref_p)={dir > 0.5 ? 1.5828 : 1.5828}
 .nodeset v(xchan.xelement.sel_boost0)={dir > 0.5 ? 0.0016683 : 0.0016683}
 .nodeset v(xchan.xelement.sel_boost0_b)={dir > 0.5 ? 2.9983 : 2.9983}
-.nodeset v(xchan.xelement.sel_boost0_mid)={dir > 0.5 ? 2.9982 : 0.96623}
+.nodeset v(xchan.xelement.sel_boost0_mid)={dir > 0.5 ? 2.9982 : 0.96622}
 .nodeset v(xchan.xelement.sel_boost1)={dir > 0.5 ? 0.0016683 : 0.0016683}
 .nodeset v(xchan.xelement.sel_boost1_b)={dir > 0.5 ? 2.9983 : 2.9983}
-.nodeset v(xchan.xelement.sel_boost1_mid)={dir > 0.5 ? 0.96623 : 2.9982}
+.nodeset v(xchan.xelement.sel_boost1_mid)={dir > 0.5 ? 0.96715 : 2.9982}
 .nodeset v(xchan.xelement.sel_on0)={dir > 0.5 ? 0.0016683 : 2.9983}
 .nodeset v(xchan.xelement.sel_on0_b)={dir > 0.5 ? 2.9983 : 0.0016683}
 .nodeset v(xchan.xelement.sel_on0_mid)={dir > 0.5 ? 2.9983 : 2.9983}
