@@ -224,11 +224,13 @@ reversal and the faster wake-up.
        filter capacitors to vdd, a two-section gate filter and a 200 uA
        cascode line, and their cascodes sit in n-wells tied to their
        sources. The bottom legs are cascoded. The gates' common-mode
-       capacitors take three more units to vss.
+       capacitors take three more units to vss. The pair cascode gate
+       filters have eight units behind 0.25 Mohm, which took out the drawn
+       core's unequal wiring from x and y to the two gate lines (59.7 dB at
+       fast_hot with the bias reversed before, 62.3 dB after, third attempt
+       in ``doc/attempts``).
      - Rows ``psrr_100k`` and ``psrr_10meg`` in both directions at every
-       corner (at least 60 dB). The 10 MHz row is met at every corner but
-       fast_hot with the bias reversed (59.7 dB on the extracted core), which
-       stands in ``signoff/pending`` with its two recorded attempts.
+       corner (at least 60 dB), met at every corner and crossing.
    * - B4
      - Every corner: ``model_wake`` compares two times that both equal the
        hold, and the model has no release kick.
@@ -243,16 +245,20 @@ reversal and the faster wake-up.
      - Device bypass was tried on every long transient and kept only on the
        power bench, because it moved the wake figures by millivolts. The
        fast_hot power run ends after its power-down window, and the wake and
-       power benches have explicit run limits.
+       power benches have explicit run limits. The small-signal benches start
+       from read-mode nodesets (12 to 35 Newton iterations an op in place of
+       about 2,700 with gmin stepping), and the pulsed wake and direction
+       change benches pace their steps every 4 ns in place of 2 ns. CI took
+       7,899 s of CPU in a fresh clone, 22 minutes on 8 cores.
      - The CPU of ``.ci/run`` in a fresh clone, in the README and every
-       closing note (row ``ci_time`` in ``signoff/pending`` while it misses).
+       closing note.
    * - B6
      - slow_hot with a 50 ohm head: 27.65 dB; fast_cold with a 30 ohm head:
        34.12 dB.
      - medium
-     - A target of 29 to 33 dB at every corner. Not met: the hot corners give
-       28.7 dB and fast_cold 33.1 dB, because XM1's 4 mA still comes from the
-       fixed bench reference.
+     - A target of 29 to 33 dB at every corner. Not met: slow_hot gives
+       28.996 dB and fast_cold 33.45 dB, because XM1's 4 mA still comes from
+       the fixed bench reference.
      - Rows ``gain_10meg`` and ``gain_10meg_reversed``.
    * - B7
      - fast_hot: ``i_pd_ua`` kept an exemption from the negative-figure guard,

@@ -44,42 +44,42 @@ The datasheet holds the full table. In short, from the CI run of `signoff run si
 
 | Row (bench), unit | Limit | tt | Worst corner |
 |---|---|---|---|
-| noise_10meg (noise), nV/rtHz | at most 3 | 1.522 | 1.785 slow_hot |
-| gain_10meg (ac), dB | 28 to 34 | 31.32 | 28.7 fast_hot, 33.09 fast_cold |
-| f_high (ac), MHz | at least 50 | 85.77 | 76.01 fast_cold |
-| f_low (ac), kHz | at most 30 | 14.27 | 22.21 fast_cold |
+| noise_10meg (noise), nV/rtHz | at most 3 | 1.513 | 1.773 slow_hot |
+| gain_10meg (ac), dB | 28 to 34 | 31.63 | 28.996 slow_hot, dir = 1, 33.45 fast_cold |
+| f_high (ac), MHz | at least 50 | 86.34 | 76.34 fast_cold, dir = 1 |
+| f_low (ac), kHz | at most 30 | 15.39 | 24.28 fast_cold |
 | wake (wake, sequencer on transistors), us | at most 3 | 2.051 | 2.051 tt |
-| cmrr_corners (cmrr, 30 samples a corner), dB | at least 40 | 49.66 (worst sample) | 43.59 slow_hot sample 26 |
-| cmrr_reversed (cmrr, dir = 1, 30 samples a corner), dB | at least 40 | 45.1 (worst sample) | 42.9 fast_hot, dir = 1 sample 3 |
-| cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 |  | 49.27 slow_cold at 85 C sample 20 |
-| power_active (power), mW | at most 120 | 57.35 | 57.35 tt |
+| cmrr_corners (cmrr, 30 samples a corner), dB | at least 40 | 49.38 (worst sample) | 45.89 slow_hot sample 26 |
+| cmrr_reversed (cmrr, dir = 1, 30 samples a corner), dB | at least 40 | 45.67 (worst sample) | 43.18 fast_hot, dir = 1 sample 3 |
+| cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 |  | 47.95 slow_cold at 85 C sample 20 |
+| power_active (power), mW | at most 120 | 57.4 | 57.4 tt |
 | current_pd (power, clocked sequencer and its clock pin), uA | at most 10 |  | 2.314 fast_hot |
-| midpoint (midpoint, both directions), mV | 770 to 870 | 819.3 | 808.3 slow_cold, dir = 0, 832.4 fast_hot, dir = 0 |
-| midpoint_start (midpoint_start), mV | at most 10 | 0.5618 | 1.192 slow_cold |
+| midpoint (midpoint, both directions), mV | 770 to 870 | 819.3 | 808.3 slow_cold, dir = 0, 832.4 fast_hot, dir = 1 |
+| midpoint_start (midpoint_start), mV | at most 10 | 0.5706 | 1.219 slow_cold |
 | midpoint_stability (midpoint_stab), deg | at least 60 | 84.66 | 69.16 fast_cold |
-| psrr_100k (psrr, both directions), dB | at least 60 | 63.75 to 70.09 | 61.11 fast_hot, dir = 1 |
-| psrr_10meg (psrr, both directions), dB | at least 60 | 62.66 to 74.58 | **59.72** fast_hot, dir = 1 |
-| dir_change (dir_change, both ways), us | at most 3 | 2.05 | 2.05 tt, dir = 0 |
+| psrr_100k (psrr, both directions), dB | at least 60 | 65.58 to 66.87 | 62.71 slow_hot, dir = 1 |
+| psrr_10meg (psrr, both directions), dB | at least 60 | 64.9 to 67 | 62.27 fast_hot, dir = 1 |
+| dir_change (dir_change, both ways), us | at most 3 | 2.05 | 2.05 tt, dir = 1 |
 | dir_change_current (dir_change), mA | at least 5 | 5.538 | 5.408 slow_cold, dir = 0 |
 | release_step (release, 30 samples at tt), mV | at most 1.5 | 1.435 (worst sample) | 1.435 tt sample 12 |
 | release_step_reversed (release, dir = 1, 30 samples at tt), mV | at most 1.5 | 1.447 (worst sample) | 1.447 tt, dir = 1 sample 12 |
-| release_error (wake), mV | at most 3.5 | 1.095 | 2.162 fast_cold |
-| wake_mismatch (wake_pulsed, 10 samples a corner), us | at most 3 | 2.05 (worst sample) | 2.05 tt sample 1 |
+| release_error (wake), mV | at most 3.5 | 0.9363 | 1.865 fast_cold |
+| wake_mismatch (wake_pulsed, 10 samples a corner), us | at most 3 | 2.05 (worst sample) | 2.05 tt sample 9 |
 | model_wake (model), % | at most 15 | 0 | 0 tt |
-| model_settle (model), % | at most 15 | 6.715 | 6.867 fast_hot |
-| servo_stability, cmfb_stability (stab), deg | at least 60 | 85.06 | 83.14 fast_cold |
+| model_settle (model), % | at most 15 | 6.268 | 6.922 fast_hot |
+| servo_stability, cmfb_stability (stab), deg | at least 60 | 82.67 to 86.31 | 79.66 fast_hot |
 | wake_1us (wake), us, stretch | at most 1 | **2.051** | **2.051** tt |
-| noise_500k (noise), nV/rtHz, stretch | at most 5 | 3.781 | 4.508 fast_hot |
+| noise_500k (noise), nV/rtHz, stretch | at most 5 | 3.597 | 4.148 fast_hot |
 | sequencer_bench (logic), failures | 0 | 0 | |
 | flow_violations, slack_slow_ns, slack_fast_ns (flow) | 0, at least 0, at least 0 | | 0, 1.089, 0.152 |
 
-Figures in bold miss their limit. psrr_10meg is met at every corner but fast_hot with the bias reversed, and stands in signoff/pending. The gain target of 29 to 33 dB, the supply-rejection target of 65 dB and the CMRR target of 45 dB in every sample are missed, and stand there too. signoff/hoist.toml ends SIGNOFF OPEN with that one row open and all three of its planted faults caught: a swapped servo sense pair (stab bench), a boost polarity slip at the channel top (model bench) and a boost released one cycle late (logic bench). signoff/input_stage.toml ends SIGNOFF OPEN, with zero DRC errors, an LVS match and its miswired-unit fault caught by LVS. Its one row, noise_10meg, is met at every corner but stays open because signoff holds it to layouts of every cell of its bench, and only the core is drawn.
+Figures in bold miss their limit. The gain target of 29 to 33 dB, the supply-rejection target of 65 dB and the CMRR target of 45 dB in every sample are missed, and stand in signoff/pending. signoff/hoist.toml ends SIGNOFF PASS, with every row met and all three of its planted faults caught: a swapped servo sense pair (stab bench), a boost polarity slip at the channel top (model bench) and a boost released one cycle late (logic bench). signoff/input_stage.toml ends SIGNOFF OPEN, with zero DRC errors, an LVS match and its miswired-unit fault caught by LVS. Its one row, noise_10meg, is met at every corner but stays open because signoff holds it to layouts of every cell of its bench, and only the core is drawn.
 
 ### The sequencer in the channel benches
 
 `make sequencer` synthesises rtl/wake_sequencer.sv with Yosys onto sky130_fd_sc_hd and writes it as a SPICE subcircuit (tools/yosys_spice.py) into build/sequencer. The wake and power benches run it at transistor level on vccd, with its clock, reset and wake request through 1 kohm and 200 ps edges and hold_cycles tied to 100 at its pins, so en and boost come from real flip-flops and current_pd counts the sequencer with its clock running.
 
-The wake bench stops the clock seven cycles after ready and holds it low for the rest of the run. With the clock running, ngspice takes about 160 Newton iterations every clock period through the sequencer's 764 transistors, and 150 us of quiet window would add about two hours of CPU to each run. Over 10 us of quiet window with the clock running the output moved by at most 6 uV (fast_hot), but the full window and the tone are not simulated with the clock running. Even with the clock stopped a wake run with the sequencer takes about 580 s, so the 50 samples of wake_mismatch run on benches/wake_pulsed.sp, the same deck with en and boost from bench pulses at the sequencer's own edges. The power bench keeps its clock running throughout. Both decks with the sequencer use Gear integration, because with the trapezoidal rule the counter's flip-flops rang from step to step and skipped counts (see doc/failures.rst). doc/sequencer.md and doc/sequencer_spice.md describe the logic bench, the flow and these benches, and doc/model.md the model.
+The wake bench stops the clock seven cycles after ready and holds it low for the rest of the run. With the clock running, ngspice takes about 160 Newton iterations every clock period through the sequencer's 764 transistors, and 150 us of quiet window would add about two hours of CPU to each run. Over 10 us of quiet window with the clock running the output moved by at most 6 uV (fast_hot), but the full window and the tone are not simulated with the clock running. Even with the clock stopped a wake run with the sequencer takes about 450 s, so the 50 samples of wake_mismatch run on benches/wake_pulsed.sp, the same deck with en and boost from bench pulses at the sequencer's own edges. The power bench keeps its clock running throughout. Both decks with the sequencer use Gear integration, because with the trapezoidal rule the counter's flip-flops rang from step to step and skipped counts (see doc/failures.rst). doc/sequencer.md and doc/sequencer_spice.md describe the logic bench, the flow and these benches, and doc/model.md the model.
 
 ### Crossed corners
 
@@ -87,7 +87,7 @@ The wake bench stops the clock seven cycles after ready and holds it low for the
 
 ### CI time
 
-.ci/run must stay under 10,000 s of CPU on an idle machine, so that it lands on a 2-core machine within 120 minutes. The last whole run, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 27 min 24 s on 8 cores and 10,712 s of CPU (10,548 s user, 164 s system). A second whole run of the same benches on the same idle machine, after a change to a post-script's arithmetic alone, took 32 min 36 s and 12,863 s, and the 20% between the two is not explained. Either way CI misses the budget, and it stands in signoff/pending. The bias reversal added the direction change, the supply rejection, the midpoint benches and every front-end row in the second direction, and each transient step got about 1.75 times dearer with the bridge's filters and the midpoint reference. Device bypass moved the wake figures by millivolts, so only the power bench takes it. The fast_hot power run ends after its power-down window, and the long transients take a 40 ns step limit over their quiet windows, which left every figure of the pulsed wake bench unchanged at tt and slow_hot. Together these took the whole sign-off from 15,875 s to the figure above. The largest costs are now the 50 pulsed wake samples, the five wake runs with the sequencer on transistors and the 330 CMRR samples, whose operating points each take about 3,950 Newton iterations because direct Newton fails and ngspice steps gmin.
+.ci/run must stay under 10,000 s of CPU on an idle machine, so that it lands on a 2-core machine within 120 minutes. The last whole run, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 22 min 11 s on 8 cores and 7,899 s of CPU (7,731 s user, 168 s system). The two runs before it took 10,712 and 12,863 s, and three bench changes made the difference. The small-signal benches (ac, noise, cmrr, psrr) start from benches/nodesets.spice, the read-mode node voltages at slow_cold in both directions, which `make nodesets` writes from the op_seed bench and a test holds to the current netlists. From ngspice's junction start every operating point of the channel fell back to gmin stepping, about 2,700 Newton iterations, because the channel has more than one DC solution and direct Newton fails. From the nodesets the same solution comes in 12 to 35 iterations at every locked corner, where nodesets taken at tt or at a hot corner sent slow_cold back to gmin stepping. The 330 CMRR samples went from 2,587 to 686 s, and CMRR moved by 0.12 dB at most in 24 samples compared. The pulsed wake and direction change benches pace their steps every 4 ns over the wake and every 16 ns over the tone, in place of every 2 ns. That halves their points, and the release error moved by 0.02 mV at most. The wake bench with the sequencer keeps 2 ns while the clock runs, because at fast_hot its counter held boost for 102 cycles with 4 ns (doc/failures.rst), and takes a 100 ns step limit over the quiet window with Gear integration. The fast_hot power run ends after its power-down window, and only the power bench takes device bypass, which moved the wake figures by millivolts. The largest costs are now the five wake runs with the sequencer on transistors (2,065 s), the 50 pulsed wake samples (1,636 s), the power run at tt (439 s) and the 60 release samples (451 s), whose two operating points still step gmin, because a nodeset from read mode does not help the boost-mode op and would move release_step, 0.05 mV from its limit, by the op's own tolerance.
 
 ## Use
 
@@ -102,6 +102,7 @@ make logic    # the sequencer's Icarus benches
 make flow     # the sequencer through the stock ORFS flow, with sign-off timing at two corners
 make crossed  # each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.md
 make headroom # vds - vdsat of the front end's sources and cascodes, for the datasheet's operating-point table
+make nodesets # benches/nodesets.spice again, after any change to the netlists (make test fails until it is run)
 make plots    # the datasheet's curves, after make signoff
 ```
 

@@ -75,6 +75,26 @@ After the H-bridge, the midpoint reference and the lower sink degeneration went 
 
 Figures in bold miss their limit. The midpoint stays within 0.82 V +6/-14 mV at every crossing. CMRR holds 40 dB in every sample at every crossing. The worst is 40.5 dB at fast_hot_slow_passives with the bias reversed, and the crossing that gave 40.2 dB before now gives 47.5 dB with dir = 0 and 41.4 dB with dir = 1. The 45 dB target is missed at most crossings with the bias reversed. The same runs heated to 85 C, which the project's row at slow_cold asks for, gave 40.4 dB at worst (sf_cold at 85 C with dir = 1). Supply rejection with the bias reversed falls below 60 dB at the two fast, hot, low-supply crossings (58.6 and 59.2 dB at 10 MHz), the same direction and corner family where the locked fast_hot corner misses by 0.3 dB. With dir = 0 every crossing keeps 64 dB or more. Both directions give the same figure on the schematic, so the drawn core adds a difference between its two sides that vdd reaches, which has not been traced.
 
+## With the eight-unit pair cascode filters
+
+The pair cascode gate filters went from one unit behind 2 Mohm to eight behind 0.25 Mohm, which took the drawn core's difference between its two sides out of the supply rejection (doc/attempts/psrr_10meg_pair_cascode_filter.md). The ac and psrr benches then ran again at every crossing in both directions, and cmrr with 30 samples in both directions, all with the extracted core and the nodesets of benches/nodesets.spice. Gain and the band edges are the same in both directions to 0.01 dB, so one column gives them.
+
+| Crossing | Gain, dB | f_high, MHz | f_low, kHz | Supply rejection 100 kHz, dir 0 / 1, dB | Supply rejection 10 MHz, dir 0 / 1, dB | CMRR worst of 30, dir 0 / 1, dB |
+|---|---|---|---|---|---|---|
+| fast_hot_low_supply | 28.83 | 96.9 | 11.6 | 62.9 / 61.8 | 62.3 / 60.8 | 49.5 / 44.6 |
+| fast_hot_low_supply_high_res | 31.70 | 76.3 | 15.5 | 62.1 / 61.1 | 61.3 / 60.3 | 45.8 / 41.8 |
+| fast_cold_low_supply | 33.15 | 74.8 | 21.7 | 64.6 / 63.6 | 65.6 / 63.9 | 50.5 / 45.8 |
+| slow_cold_high_supply | 33.72 | 79.6 | 18.3 | 68.4 / 67.3 | 69.9 / 67.3 | 49.5 / 46.0 |
+| slow_cold_fast_passives | 30.35 | 93.4 | 15.2 | 63.2 / 62.5 | 65.2 / 63.2 | 46.9 / 47.6 |
+| slow_hot_slow_passives | 31.91 | 78.2 | 11.7 | 63.5 / 62.6 | 63.7 / 62.6 | 47.9 / 43.2 |
+| fast_hot_slow_passives | 31.96 | 82.5 | 13.7 | 67.3 / 65.8 | 66.1 / 64.6 | 44.5 / 41.0 |
+| sf_cold | 33.48 | 76.5 | 24.0 | 67.7 / 66.2 | 67.6 / 65.3 | 46.4 / 43.3 |
+| sf_hot | 28.92 | 100.5 | 9.1 | 63.5 / 62.6 | 63.8 / 62.3 | 47.7 / 45.4 |
+| fs_hot | 28.91 | 98.6 | 8.7 | 64.5 / 63.4 | 63.7 / 62.4 | 48.7 / 45.0 |
+| fs_cold | 33.45 | 75.7 | 23.0 | 68.2 / 66.6 | 68.0 / 65.7 | 47.9 / 44.8 |
+
+Every row holds at every crossing. Supply rejection is at least 60.3 dB (fast_hot_low_supply_high_res, dir = 1, 10 MHz), where it was 58.6 dB before. The worst CMRR sample is 40.95 dB at fast_hot_slow_passives with the bias reversed, against 40.5 dB before, and sample 3 is the worst with dir = 1 at nearly every crossing. The cmrr run also heated every crossing to 85 C, as the row cmrr_slow_hot_slow_passives does at slow_cold; the worst of those is 40.91 dB at sf_cold heated to 85 C with dir = 1. Gain lies between 28.83 dB (fast_hot_low_supply) and 33.72 dB (slow_cold_high_supply), inside the 28 to 34 dB row and outside the 29 to 33 dB target at both ends. The midpoint, noise, stab, release, power and wake benches were not run again at the crossings after this change.
+
 ## What failed, and the mends
 
 Two things failed in the first pass, which ran the same benches on the netlists as they stood.

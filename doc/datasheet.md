@@ -47,23 +47,23 @@ The sequence below is read from the wake bench at tt with the sequencer on trans
 | C_diff slewed to its 0.22 V | 1.55 us (0.49 us of slewing) | C_diff dV over half the boosted tail (88.6 uA) |
 | output within 5 mV of its boost-mode value | 1.71 us | settling at tau = 2 C / (A1 g0) = 40 ns |
 | boost falls, ready rises | 2.05 us (2.25 us edge) | hold_cycles = 100 |
-| output stays within 5 mV of its read value | 2.05 us | the release error (1.1 mV) decays with the read loop (tau 10.4 us) |
+| output stays within 5 mV of its read value | 2.05 us | the release error (0.94 mV) decays with the read loop (tau 10.4 us) |
 
 Note that the bias start and the slewing come one after the other, because M1 and M2 carry no current until the gates are up. Only the hold sets the wake time, since every step before it ends with some 0.3 us to spare at tt and 0.2 us at slow_hot (boosted settling of the transistors at 1.82 us).
 
 ![Wake-up at tt](wake.png)
 
-The wake time is measured from the wake request until outp - outn stays within 5 mV of its read-mode operating point, and only the time after boost falls counts. The wake bench watches the output for 152 us after the release, five times the slowest read-mode time constant, and then reads a 10 MHz tone. With hold_cycles = 100 the output never leaves the window after the release at any corner, so the wake time is the hold plus the synchroniser. The release itself moves the output by 1.1 to 2.2 mV over the corners (release_error), and under mismatch the shift between the boost and read equilibria stays under 1.45 mV in both directions (release_step and release_step_reversed, 30 samples at tt), close to its 1.5 mV. That shift was 0.87 mV before the bias reversal and the midpoint reference, and the cause of the rise has not been traced.
+The wake time is measured from the wake request until outp - outn stays within 5 mV of its read-mode operating point, and only the time after boost falls counts. The wake bench watches the output for 152 us after the release, five times the slowest read-mode time constant, and then reads a 10 MHz tone. With hold_cycles = 100 the output never leaves the window after the release at any corner, so the wake time is the hold plus the synchroniser. The release itself moves the output by 0.94 to 1.87 mV over the corners (release_error), and under mismatch the shift between the boost and read equilibria stays under 1.45 mV in both directions (release_step and release_step_reversed, 30 samples at tt), close to its 1.5 mV. That shift was 0.87 mV before the bias reversal and the midpoint reference, and the cause of the rise has not been traced.
 
 The hold must cover the boosted settling. The table gives the fewest hold cycles after which the model's output stays inside the window from the release on, with the boosted settling time of the model and of the transistors (model bench, extracted core, boost held from 0.25 us, times from the request at 0.2 us). The model settles a little later than the transistors at every corner, so its minimum hold errs long.
 
 | Corner | Fewest hold cycles (model) | Boosted settling, model | Boosted settling, transistors | Difference |
 |---|---|---|---|---|
-| tt | 80 | 1.647 us | 1.544 us | 6.7% |
-| slow_cold | 90 | 1.848 us | 1.834 us | 0.7% |
-| slow_hot | 90 | 1.847 us | 1.821 us | 1.5% |
-| fast_hot | 72 | 1.475 us | 1.381 us | 6.9% |
-| fast_cold | 73 | 1.493 us | 1.422 us | 5.0% |
+| tt | 80 | 1.640 us | 1.543 us | 6.3% |
+| slow_cold | 90 | 1.842 us | 1.847 us | 0.3% |
+| slow_hot | 90 | 1.836 us | 1.830 us | 0.3% |
+| fast_hot | 71 | 1.465 us | 1.370 us | 6.9% |
+| fast_cold | 72 | 1.485 us | 1.419 us | 4.7% |
 
 The default of 100 cycles leaves five cycles (0.10 us) over the model's worst corner, slow_hot. A shorter hold does not make the channel faster, because the error left at the release then decays with the read loop's 6.5 to 18 us time constant.
 
@@ -79,10 +79,10 @@ The midpoint in read mode, the error left at the release after a start from powe
 
 | Corner | Midpoint, mV (both directions) | Start-up error at the release, mV | Loop phase margin, deg |
 |---|---|---|---|
-| tt | 819.3 | 0.56 | 84.7 |
-| slow_cold | 808.3 | 1.19 | 90.6 |
-| slow_hot | 822.3 | 0.48 | 89.8 |
-| fast_hot | 832.4 | 0.32 | 80.8 |
+| tt | 819.3 | 0.57 | 84.7 |
+| slow_cold | 808.3 | 1.22 | 90.6 |
+| slow_hot | 822.3 | 0.50 | 89.8 |
+| fast_hot | 832.4 | 0.34 | 80.8 |
 | fast_cold | 815.4 | 0.80 | 69.2 |
 
 ## Direction change
@@ -103,15 +103,15 @@ At every corner the output stays within 5 mV of its new read value from the rele
 
 Supply rejection is the differential gain from the element against the gain from vdd, both at the output (psrr bench, .ac with the drive on the fixture's vdd source). The top sources' gate and cascode lines follow vdd through filter capacitors returned to vdd, and the replicas' legs are long or cascoded, so the element current hardly moves with vdd.
 
-Figures are input-referred (psrr bench, CI run, extracted core). On the schematic the two directions give the same figure. On the extracted core dir = 1 is 4 to 16 dB lower, so the drawn core adds a difference between its two sides that vdd reaches, which has not been traced. At fast_hot with dir = 1 the 10 MHz figure misses the 60 dB row by 0.3 dB.
+Figures are input-referred (psrr bench, CI run, extracted core). At 10 MHz vdd reaches the servo gates' common mode through the n-wells of the servo's output cascodes, inp and inn follow, and the bridge's unequal output admittances turn that common-mode move into a differential one, which is why the two directions differ. The pair cascode gate filters have eight units behind 0.25 Mohm, because with one unit behind 2 Mohm the drawn core's unequal wiring from x and y to the two gate lines (about 28 fF on the p side against 18 fF) added a difference between the sides that took fast_hot with dir = 1 down to 59.7 dB. At the crossings the least is 60.3 dB (doc/crossed_corners.md).
 
 | Corner | 100 kHz, dir 0 / 1, dB | 10 MHz, dir 0 / 1, dB |
 |---|---|---|
-| tt | 70.1 / 63.8 | 74.6 / 62.7 |
-| slow_cold | 67.4 / 63.9 | 76.1 / 64.3 |
-| slow_hot | 66.4 / 61.9 | 71.5 / 61.3 |
-| fast_hot | 68.0 / 61.1 | 69.7 / 59.7 |
-| fast_cold | 71.7 / 63.8 | 74.5 / 62.4 |
+| tt | 66.9 / 65.6 | 67.0 / 64.9 |
+| slow_cold | 65.5 / 64.7 | 67.6 / 65.7 |
+| slow_hot | 63.6 / 62.7 | 64.1 / 62.6 |
+| fast_hot | 64.3 / 63.1 | 64.1 / 62.3 |
+| fast_cold | 67.9 / 66.3 | 67.6 / 65.3 |
 
 ## Operating points of the front end
 
@@ -146,49 +146,49 @@ Every row of the specification and of the project is below. Figures come from th
 
 | Row (bench), unit | Limit | tt | Worst corner |
 |---|---|---|---|
-| noise_10meg (noise), nV/rtHz | at most 3 | 1.522 | 1.785 slow_hot |
-| gain_10meg (ac), dB | 28 to 34 | 31.32 | 28.7 fast_hot, 33.09 fast_cold |
-| f_high (ac), MHz | at least 50 | 85.77 | 76.01 fast_cold |
-| f_low (ac), kHz | at most 30 | 14.27 | 22.21 fast_cold |
+| noise_10meg (noise), nV/rtHz | at most 3 | 1.513 | 1.773 slow_hot |
+| gain_10meg (ac), dB | 28 to 34 | 31.63 | 28.996 slow_hot, dir = 1, 33.45 fast_cold |
+| f_high (ac), MHz | at least 50 | 86.34 | 76.34 fast_cold, dir = 1 |
+| f_low (ac), kHz | at most 30 | 15.39 | 24.28 fast_cold |
 | wake (wake, sequencer on transistors), us | at most 3 | 2.051 | 2.051 tt |
-| cmrr_corners (cmrr, 30 samples a corner), dB | at least 40 | 49.66 (worst sample) | 43.59 slow_hot sample 26 |
-| cmrr_reversed (cmrr, dir = 1, 30 samples a corner), dB | at least 40 | 45.1 (worst sample) | 42.9 fast_hot, dir = 1 sample 3 |
-| cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 |  | 49.27 slow_cold at 85 C sample 20 |
-| power_active (power), mW | at most 120 | 57.35 | 57.35 tt |
+| cmrr_corners (cmrr, 30 samples a corner), dB | at least 40 | 49.38 (worst sample) | 45.89 slow_hot sample 26 |
+| cmrr_reversed (cmrr, dir = 1, 30 samples a corner), dB | at least 40 | 45.67 (worst sample) | 43.18 fast_hot, dir = 1 sample 3 |
+| cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 |  | 47.95 slow_cold at 85 C sample 20 |
+| power_active (power), mW | at most 120 | 57.4 | 57.4 tt |
 | current_pd (power, clocked sequencer and its clock pin), uA | at most 10 |  | 2.314 fast_hot |
-| midpoint (midpoint, both directions), mV | 770 to 870 | 819.3 | 808.3 slow_cold, dir = 0, 832.4 fast_hot, dir = 0 |
-| midpoint_start (midpoint_start), mV | at most 10 | 0.5618 | 1.192 slow_cold |
+| midpoint (midpoint, both directions), mV | 770 to 870 | 819.3 | 808.3 slow_cold, dir = 0, 832.4 fast_hot, dir = 1 |
+| midpoint_start (midpoint_start), mV | at most 10 | 0.5706 | 1.219 slow_cold |
 | midpoint_stability (midpoint_stab), deg | at least 60 | 84.66 | 69.16 fast_cold |
-| psrr_100k (psrr, both directions), dB | at least 60 | 63.75 to 70.09 | 61.11 fast_hot, dir = 1 |
-| psrr_10meg (psrr, both directions), dB | at least 60 | 62.66 to 74.58 | **59.72** fast_hot, dir = 1 |
-| dir_change (dir_change, both ways), us | at most 3 | 2.05 | 2.05 tt, dir = 0 |
+| psrr_100k (psrr, both directions), dB | at least 60 | 65.58 to 66.87 | 62.71 slow_hot, dir = 1 |
+| psrr_10meg (psrr, both directions), dB | at least 60 | 64.9 to 67 | 62.27 fast_hot, dir = 1 |
+| dir_change (dir_change, both ways), us | at most 3 | 2.05 | 2.05 tt, dir = 1 |
 | dir_change_current (dir_change), mA | at least 5 | 5.538 | 5.408 slow_cold, dir = 0 |
 | release_step (release, 30 samples at tt), mV | at most 1.5 | 1.435 (worst sample) | 1.435 tt sample 12 |
 | release_step_reversed (release, dir = 1, 30 samples at tt), mV | at most 1.5 | 1.447 (worst sample) | 1.447 tt, dir = 1 sample 12 |
-| release_error (wake), mV | at most 3.5 | 1.095 | 2.162 fast_cold |
-| wake_mismatch (wake_pulsed, 10 samples a corner), us | at most 3 | 2.05 (worst sample) | 2.05 tt sample 1 |
+| release_error (wake), mV | at most 3.5 | 0.9363 | 1.865 fast_cold |
+| wake_mismatch (wake_pulsed, 10 samples a corner), us | at most 3 | 2.05 (worst sample) | 2.05 tt sample 9 |
 | model_wake (model), % | at most 15 | 0 | 0 tt |
-| model_settle (model), % | at most 15 | 6.715 | 6.867 fast_hot |
-| servo_stability, cmfb_stability (stab), deg | at least 60 | 85.06 | 83.14 fast_cold |
+| model_settle (model), % | at most 15 | 6.268 | 6.922 fast_hot |
+| servo_stability, cmfb_stability (stab), deg | at least 60 | 82.67 to 86.31 | 79.66 fast_hot |
 | wake_1us (wake), us, stretch | at most 1 | **2.051** | **2.051** at every corner |
-| noise_500k (noise), nV/rtHz, stretch | at most 5 | 3.781 | 4.508 fast_hot |
+| noise_500k (noise), nV/rtHz, stretch | at most 5 | 3.597 | 4.148 fast_hot |
 | sequencer_bench (logic), failures | 0 | 0 (609,134 checks) | |
 | flow_violations, slack_slow_ns, slack_fast_ns (flow) | 0, at least 0, at least 0 | | 0, 1.089 (ss_100C_1v60), 0.152 hold (ff_n40C_1v95) |
 | gain_10meg_reversed, f_high_reversed, f_low_reversed, noise_10meg_reversed (ac and noise, dir = 1) | as the rows above | as dir = 0 | as dir = 0 to four digits |
 
 Figures in bold miss their limit. The drawn core's own configuration (signoff/input_stage.toml) holds noise_10meg to the same 3 nV/rtHz, and its run gives the same figures.
 
-Each block's shortest bench also ran at eleven crossings of the process, supply, temperature and passive ranges that the corners above leave out (`make crossed`, doc/crossed_corners.md). With the bias reversed and the midpoint held, the ac, psrr, midpoint and cmrr benches ran again there in both directions. Gain (28.45 to 33.47 dB), the band edges, the midpoint (806 to 826 mV) and CMRR (40.5 dB in the worst of 30 samples, fast devices hot at 3.6 V with slow passives and the bias reversed) hold at every crossing. Supply rejection with the bias reversed falls to 58.6 dB at 10 MHz at the two fast, hot crossings at 3.0 V.
+Each block's shortest bench also ran at eleven crossings of the process, supply, temperature and passive ranges that the corners above leave out (`make crossed`, doc/crossed_corners.md). With the eight-unit pair cascode filters the ac, psrr and cmrr benches ran again there in both directions. Gain (28.83 to 33.72 dB), the band edges, supply rejection (60.3 dB or more) and CMRR (41.0 dB in the worst of 30 samples, fast devices hot at 3.6 V with slow passives and the bias reversed) hold at every crossing. The midpoint stayed within 806 to 826 mV at every crossing in the run before that change, which does not move it.
 
 The model (model/hoist_model.py) takes its parameters from block runs at each corner and is compared with the transistors on the wake and settling times above. Its small-signal figures, beside the channel's in brackets (model bench and ac and noise benches, CI run, extracted core):
 
 | Corner | Gain, dB | f_high, MHz | f_low, kHz | Noise at 10 MHz, nV/rtHz | Noise at 500 kHz, nV/rtHz |
 |---|---|---|---|---|---|
-| tt | 31.42 (31.32) | 77.5 (85.77) | 15.4 (14.27) | 1.512 (1.522) | 3.732 (3.781) |
-| slow_cold | 33.01 (32.97) | 66.6 (77.19) | 16.23 (15.19) | 1.379 (1.385) | 3.35 (3.383) |
-| slow_hot | 28.83 (28.72) | 84.26 (97.34) | 8.711 (8.113) | 1.768 (1.785) | 4.126 (4.177) |
-| fast_hot | 28.89 (28.7) | 92.63 (98.84) | 12.88 (11.77) | 1.764 (1.783) | 4.424 (4.508) |
-| fast_cold | 33.18 (33.09) | 72.23 (76.01) | 24.11 (22.21) | 1.387 (1.392) | 3.602 (3.66) |
+| tt | 31.77 (31.63) | 78.01 (86.35) | 16.02 (15.39) | 1.502 (1.513) | 3.567 (3.597) |
+| slow_cold | 33.33 (33.24) | 66.86 (77.8) | 16.84 (16.25) | 1.372 (1.38) | 3.251 (3.273) |
+| slow_hot | 29.15 (29) | 84.76 (98.21) | 9.031 (8.675) | 1.754 (1.773) | 3.869 (3.899) |
+| fast_hot | 29.26 (29.06) | 93.69 (99.5) | 13.45 (12.82) | 1.748 (1.768) | 4.104 (4.148) |
+| fast_cold | 33.6 (33.45) | 72.83 (76.34) | 25.27 (24.28) | 1.379 (1.385) | 3.462 (3.499) |
 
 The model reads the upper band edge 5 to 14% low, because the second stage's input conductance turns negative above about 30 MHz, which three real poles cannot show.
 
@@ -200,7 +200,7 @@ The model reads the upper band edge 5 to 14% low, because the second stage's inp
 
 The sequencer (rtl/wake_sequencer.sv) synthesises to 74 sky130_fd_sc_hd cells, 13 of them dfrtp_1, with the clock gate as a dlxtn_1 latch and an and2 gate. The stock ORFS flow places and routes it in a 50 um square at two corners, with the clock tree built on the gated clock only (flow bench). Its figures are in the table above. OpenSTA's power report of the routed netlist at ff_100C_1v95 gives 3.9 uA in power-down with the clock running (flow bench), where the power bench's synthesised netlist at fast_hot draws 1.5 uA. The routed netlist adds hold buffers and the gated clock tree, and the report's corner is 15 C hotter, but the gap has not been traced further.
 
-In the channel benches the synthesised netlist runs at transistor level on vccd, with hold_cycles tied to 100 and its clock, reset and wake request through 1 kohm with 200 ps edges. The wake bench stops the clock seven cycles after ready, because a running clock costs about 540 to 620 s of CPU for every 10 us of quiet window. Over 10 us with the clock running the output moved by at most 6 uV (fast_hot), but the full window is not simulated that way. The wake_mismatch samples run on a copy of the wake bench whose en and boost come from bench pulses at the sequencer's own edges (0.25 and 2.25 us), because a wake run with the sequencer takes about 580 s.
+In the channel benches the synthesised netlist runs at transistor level on vccd, with hold_cycles tied to 100 and its clock, reset and wake request through 1 kohm with 200 ps edges. The wake bench stops the clock seven cycles after ready, because a running clock costs about 540 to 620 s of CPU for every 10 us of quiet window. Over 10 us with the clock running the output moved by at most 6 uV (fast_hot), but the full window is not simulated that way. The wake_mismatch samples run on a copy of the wake bench whose en and boost come from bench pulses at the sequencer's own edges (0.25 and 2.25 us), because a wake run with the sequencer takes about 450 s.
 
 ## Drawn input stage
 
@@ -214,7 +214,6 @@ These stand in signoff/pending, and CI prints them.
 
 - wake_1us (stretch) is missed: 2.05 us at every corner and sample, because the wake time is the hold of 100 cycles plus the synchroniser.
 - input_stage:spec:noise_10meg is held open by signoff until every cell of the noise bench is drawn. Only the input stage core is, and with it extracted the row is met at every corner.
-- The CPU of .ci/run is over its budget of 10,000 s (README, section CI time).
-- Three targets are missed: 65 dB of supply rejection with the bias reversed, 45 dB of CMRR in every sample, and 29 to 33 dB of gain at every corner.
+- Three targets are missed: 65 dB of supply rejection, 45 dB of CMRR in every sample with the bias reversed, and 29 to 33 dB of gain at every corner.
 - The sequencer's direction input, the wake-up and direction change within 1 us, the model's release kick, the rest of the channel drawn and the macro of several channels are not built yet.
 - The architecture's verification budget, a document outside this project, counts on device bypass saving 15% on a wake run. Bypass moved the wake figures by millivolts, so it is used on the power bench alone.

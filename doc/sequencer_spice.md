@@ -76,4 +76,4 @@ Active power is specified at 3.3 V, so the deck runs to 6 us only at that supply
 
 ## Mismatch samples and CI time
 
-The wake_mismatch row runs its 50 samples (10 at each corner) on the pulsed wake bench, benches/wake_pulsed.sp, which is the wake bench with en and boost from bench pulses through 1 kohm at 0.25 and 2.25 us, the sequencer's own edges. Its quiet window, tone and post-processing are those of the wake bench. A run takes about 90 s (tt, extracted core), where the wake bench with the sequencer takes about 580 s, and 55 runs of the latter would need about 32,000 CPU seconds, over an hour on 8 cores. The wake bench with the sequencer keeps the nominal rows at every corner (wake, release_error, read, read_typical and wake_1us). Against the bench pulses of before, CI gains about 2,500 CPU seconds for those five runs and about 900 for the two power runs, some 7 minutes on 8 cores. At tt on the extracted core the two benches agree within 0.06 mV of release_error (1.007 mV with the sequencer, 1.063 mV with pulses), with t_wake_us 2.051 and 2.05 and read_gain_db 31.45 in both. The ten fast_hot samples of the pulsed bench (extracted core) took 542 CPU seconds in all, and each gave t_wake_us = 2.05 with release_error from 0.96 to 2.07 mV.
+The wake_mismatch row runs its 50 samples (10 at each corner) on the pulsed wake bench, benches/wake_pulsed.sp, which is the wake bench with en and boost from bench pulses through 1 kohm at 0.25 and 2.25 us, the sequencer's own edges. Its quiet window, tone and post-processing are those of the wake bench. A run takes about 35 s (tt, extracted core, CI run), where the wake bench with the sequencer takes about 450 s, and 55 runs of the latter would need about 25,000 CPU seconds, close to an hour on 8 cores. The wake bench with the sequencer keeps the nominal rows at every corner (wake, release_error, read, read_typical and wake_1us). Against the bench pulses of before, CI gains about 2,500 CPU seconds for those five runs and about 900 for the two power runs, some 7 minutes on 8 cores. At tt on the extracted core the two benches agree within 0.06 mV of release_error (1.007 mV with the sequencer, 1.063 mV with pulses), with t_wake_us 2.051 and 2.05 and read_gain_db 31.45 in both. The ten fast_hot samples of the pulsed bench (extracted core) took 542 CPU seconds in all, and each gave t_wake_us = 2.05 with release_error from 0.96 to 2.07 mV.
