@@ -33,8 +33,8 @@ Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 * 0.5 us past the release, and every 16 ns over the tone.
 .param pace = 4n
 .param pace_tone = 16n
-Vpace_change pace_mid 0 pulse(0 1 {t_change} {pace} {pace} {pace} {4 * pace} {640n / pace})
-Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace_tone} {pace_tone} {pace_tone} {4 * pace_tone} {520n / pace_tone})
+Vpace_change pace_mid 0 pulse(0 1 {t_change} {pace} {pace} {pace} {4 * pace} {2.56u / (4 * pace)})
+Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace_tone} {pace_tone} {pace_tone} {4 * pace_tone} {ceil(2.08u / (4 * pace_tone))})
 Rpace pace 0 1k
 
 * KLU, as on the wake benches; the deck runs no .noise, which KLU breaks

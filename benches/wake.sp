@@ -46,8 +46,8 @@ Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 * cycles at fast_hot.
 .param pace = 2n
 .param pace_tone = 16n
-Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} {640n / pace})
-Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace_tone} {pace_tone} {pace_tone} {4 * pace_tone} {520n / pace_tone})
+Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} {2.56u / (4 * pace)})
+Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace_tone} {pace_tone} {pace_tone} {4 * pace_tone} {ceil(2.08u / (4 * pace_tone))})
 Rpace pace 0 1k
 
 * KLU factors the matrix with the sequencer's cells about five times faster than
