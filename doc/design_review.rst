@@ -249,7 +249,7 @@ reversal and the faster wake-up.
        from read-mode nodesets (12 to 35 Newton iterations an op in place of
        about 2,700 with gmin stepping), and the pulsed wake and direction
        change benches pace their steps every 4 ns in place of 2 ns. CI took
-       7,899 s of CPU in a fresh clone, 22 minutes on 8 cores.
+       7,899 and 8,172 s of CPU in two fresh clones, 22 minutes on 8 cores.
      - The CPU of ``.ci/run`` in a fresh clone, in the README and every
        closing note.
    * - B6

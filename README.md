@@ -52,7 +52,7 @@ The datasheet holds the full table. In short, from the CI run of `signoff run si
 | cmrr_corners (cmrr, 30 samples a corner), dB | at least 40 | 49.38 (worst sample) | 45.89 slow_hot sample 26 |
 | cmrr_reversed (cmrr, dir = 1, 30 samples a corner), dB | at least 40 | 45.67 (worst sample) | 43.18 fast_hot, dir = 1 sample 3 |
 | cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 |  | 47.95 slow_cold at 85 C sample 20 |
-| power_active (power), mW | at most 120 | 57.4 | 57.4 tt |
+| power_active (power), mW | at most 120 | 57.3 | 57.3 tt |
 | current_pd (power, clocked sequencer and its clock pin), uA | at most 10 |  | 2.314 fast_hot |
 | midpoint (midpoint, both directions), mV | 770 to 870 | 819.3 | 808.3 slow_cold, dir = 0, 832.4 fast_hot, dir = 1 |
 | midpoint_start (midpoint_start), mV | at most 10 | 0.5706 | 1.219 slow_cold |
@@ -87,7 +87,7 @@ The wake bench stops the clock seven cycles after ready and holds it low for the
 
 ### CI time
 
-.ci/run must stay under 10,000 s of CPU on an idle machine, so that it lands on a 2-core machine within 120 minutes. The last whole run, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 22 min 11 s on 8 cores and 7,899 s of CPU (7,731 s user, 168 s system). The two runs before it took 10,712 and 12,863 s, and three bench changes made the difference. The small-signal benches (ac, noise, cmrr, psrr) start from benches/nodesets.spice, the read-mode node voltages at slow_cold in both directions, which `make nodesets` writes from the op_seed bench and a test holds to the current netlists. From ngspice's junction start every operating point of the channel fell back to gmin stepping, about 2,700 Newton iterations, because the channel has more than one DC solution and direct Newton fails. From the nodesets the same solution comes in 12 to 35 iterations at every locked corner, where nodesets taken at tt or at a hot corner sent slow_cold back to gmin stepping. The 330 CMRR samples went from 2,587 to 686 s, and CMRR moved by 0.12 dB at most in 24 samples compared. The pulsed wake and direction change benches pace their steps every 4 ns over the wake and every 16 ns over the tone, in place of every 2 ns. That halves their points, and the release error moved by 0.02 mV at most. The wake bench with the sequencer keeps 2 ns while the clock runs, because at fast_hot its counter held boost for 102 cycles with 4 ns (doc/failures.rst), and takes a 100 ns step limit over the quiet window with Gear integration. The fast_hot power run ends after its power-down window, and only the power bench takes device bypass, which moved the wake figures by millivolts. The largest costs are now the five wake runs with the sequencer on transistors (2,065 s), the 50 pulsed wake samples (1,636 s), the power run at tt (439 s) and the 60 release samples (451 s), whose two operating points still step gmin, because a nodeset from read mode does not help the boost-mode op and would move release_step, 0.05 mV from its limit, by the op's own tolerance.
+.ci/run must stay under 10,000 s of CPU on an idle machine, so that it lands on a 2-core machine within 120 minutes. The last whole run, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 21 min 42 s on 8 cores and 8,172 s of CPU (8,002 s user, 170 s system), and the run before it, of the same benches, 7,899 s. Before the three bench changes below CI took 10,712 and 12,863 s. The small-signal benches (ac, noise, cmrr, psrr) start from benches/nodesets.spice, the read-mode node voltages at slow_cold in both directions, which `make nodesets` writes from the op_seed bench and a test holds to the current netlists. From ngspice's junction start every operating point of the channel fell back to gmin stepping, about 2,700 Newton iterations, because the channel has more than one DC solution and direct Newton fails. From the nodesets the same solution comes in 12 to 35 iterations at every locked corner, where nodesets taken at tt or at a hot corner sent slow_cold back to gmin stepping. The 330 CMRR samples went from 2,587 to 686 s, and CMRR moved by 0.12 dB at most in 24 samples compared. The pulsed wake and direction change benches pace their steps every 4 ns over the wake and every 16 ns over the tone, in place of every 2 ns. That halves their points, and the release error moved by 0.02 mV at most. The wake bench with the sequencer keeps 2 ns while the clock runs, because at fast_hot its counter held boost for 102 cycles with 4 ns (doc/failures.rst), and takes a 100 ns step limit over the quiet window with Gear integration. The fast_hot power run ends after its power-down window, and only the power bench takes device bypass, which moved the wake figures by millivolts. The largest costs are now the five wake runs with the sequencer on transistors (2,065 s), the 50 pulsed wake samples (1,636 s), the power run at tt (439 s) and the 60 release samples (451 s), whose two operating points still step gmin, because a nodeset from read mode does not help the boost-mode op and would move release_step, 0.05 mV from its limit, by the op's own tolerance.
 
 ## Use
 

@@ -154,7 +154,7 @@ Every row of the specification and of the project is below. Figures come from th
 | cmrr_corners (cmrr, 30 samples a corner), dB | at least 40 | 49.38 (worst sample) | 45.89 slow_hot sample 26 |
 | cmrr_reversed (cmrr, dir = 1, 30 samples a corner), dB | at least 40 | 45.67 (worst sample) | 43.18 fast_hot, dir = 1 sample 3 |
 | cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 |  | 47.95 slow_cold at 85 C sample 20 |
-| power_active (power), mW | at most 120 | 57.4 | 57.4 tt |
+| power_active (power), mW | at most 120 | 57.3 | 57.3 tt |
 | current_pd (power, clocked sequencer and its clock pin), uA | at most 10 |  | 2.314 fast_hot |
 | midpoint (midpoint, both directions), mV | 770 to 870 | 819.3 | 808.3 slow_cold, dir = 0, 832.4 fast_hot, dir = 1 |
 | midpoint_start (midpoint_start), mV | at most 10 | 0.5706 | 1.219 slow_cold |
