@@ -1,21 +1,25 @@
 // Wake sequencer of the Hoist read channel.
-// A wake request passes a two-flip-flop synchroniser; then bias_en and boost rise
-// together and a down-counter is loaded from hold_cycles. When the count reaches
-// zero, boost falls and ready rises. Dropping wake clears all three on the next
-// clock, and while wake is low every flip-flop but the synchroniser runs from a
-// gated clock, so the power-down current stays low.
+// A wake request passes a two-flip-flop synchroniser, and the direction request dir
+// passes its own. Once both are through, bias_en and boost rise together, bias_dir
+// takes the direction and a down-counter is loaded from hold_cycles. When the count
+// reaches zero, boost falls and ready rises. While bias_en is high, a new direction
+// restarts the hold in the same way. Dropping wake clears bias_en, boost and ready,
+// and while wake is low every flip-flop but the wake synchroniser runs from a gated
+// clock, so the power-down current stays low.
 
 module wake_sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       wake,
+    input  logic       dir,
     input  logic [7:0] hold_cycles,
     output logic       bias_en,
+    output logic       bias_dir,
     output logic       boost,
     output logic       ready
 );
 
-  // synchroniser
+  // wake synchroniser
   logic wake_meta, wake_sync;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -28,11 +32,13 @@ module wake_sequencer (
     end
   end
 
-  // Clock gate. It stays open for one edge after wake falls, so that the
-  // outputs are cleared before the state clock stops.
+  // Clock gate. It opens from the first wake stage, one edge ahead of the state
+  // itself, so that the direction synchroniser is already sampling when wake_sync
+  // rises. It stays open for one edge after wake falls, so that the outputs are
+  // cleared before the clock stops.
   logic gate_enable, gate_latched, state_clk;
 
-  assign gate_enable = wake_sync | bias_en;
+  assign gate_enable = wake_meta | wake_sync | bias_en;
 
   always_latch begin
     if (!clk) gate_latched = gate_enable;
@@ -40,25 +46,47 @@ module wake_sequencer (
 
   assign state_clk = clk & gate_latched;
 
-  // bias, boost and hold count
-  logic [7:0] count;
+  // Direction synchroniser. dir_valid marks the first edge at which dir_sync holds
+  // a sample taken since the gate opened. Loading bias_dir any earlier would take
+  // the direction of the last wake and restart the hold two cycles later.
+  logic dir_meta, dir_sync, dir_valid;
 
   always_ff @(posedge state_clk or negedge rst_n) begin
     if (!rst_n) begin
-      bias_en <= 1'b0;
-      boost   <= 1'b0;
-      ready   <= 1'b0;
-      count   <= 8'd0;
+      dir_meta  <= 1'b0;
+      dir_sync  <= 1'b0;
+      dir_valid <= 1'b0;
+    end else begin
+      dir_meta  <= dir;
+      dir_sync  <= dir_meta;
+      dir_valid <= wake_sync;
+    end
+  end
+
+  // bias, direction, boost and hold count
+  logic [7:0] count;
+  logic       start;
+
+  assign start = bias_en ? dir_sync != bias_dir : dir_valid;
+
+  always_ff @(posedge state_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bias_en  <= 1'b0;
+      bias_dir <= 1'b0;
+      boost    <= 1'b0;
+      ready    <= 1'b0;
+      count    <= 8'd0;
     end else if (!wake_sync) begin
       bias_en <= 1'b0;
       boost   <= 1'b0;
       ready   <= 1'b0;
       count   <= 8'd0;
-    end else if (!bias_en) begin
-      bias_en <= 1'b1;
-      boost   <= hold_cycles != 8'd0;
-      ready   <= hold_cycles == 8'd0;
-      count   <= hold_cycles;
+    end else if (start) begin
+      bias_en  <= 1'b1;
+      bias_dir <= dir_sync;
+      boost    <= hold_cycles != 8'd0;
+      ready    <= hold_cycles == 8'd0;
+      count    <= hold_cycles;
     end else if (boost) begin
       count <= count - 8'd1;
       if (count == 8'd1) begin

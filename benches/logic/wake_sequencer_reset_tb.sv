@@ -11,9 +11,10 @@ module wake_sequencer_reset_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       wake = 1'bx;
+  logic       dir = 1'bx;
   logic [7:0] hold_cycles = 8'bx;
 
-  logic bias_en, boost, ready;
+  logic bias_en, bias_dir, boost, ready;
 
   int unsigned checks = 0;
   int unsigned failures = 0;
@@ -21,8 +22,8 @@ module wake_sequencer_reset_tb;
   bit reset_seen = 1'b0;
 
   wake_sequencer dut (
-      .clk, .rst_n, .wake, .hold_cycles,
-      .bias_en, .boost, .ready
+      .clk, .rst_n, .wake, .dir, .hold_cycles,
+      .bias_en, .bias_dir, .boost, .ready
   );
 
   initial begin
@@ -43,7 +44,7 @@ module wake_sequencer_reset_tb;
     end
   endtask
 
-  function automatic bit known(input logic [2:0] outputs);
+  function automatic bit known(input logic [3:0] outputs);
     return ^outputs !== 1'bx;
   endfunction
 
@@ -55,19 +56,19 @@ module wake_sequencer_reset_tb;
   always @(clk) begin
     #(1);
     if (reset_seen)
-      check(known({bias_en, boost, ready}),
-            $sformatf("unknown output bias_en boost ready = %b%b%b", bias_en, boost, ready));
+      check(known({bias_en, bias_dir, boost, ready}),
+            $sformatf("unknown output bias_en bias_dir boost ready = %b%b%b%b", bias_en, bias_dir, boost, ready));
   end
 
-  always @(bias_en or boost or ready) begin
+  always @(bias_en or bias_dir or boost or ready) begin
     if (reset_seen)
-      check(known({bias_en, boost, ready}),
-            $sformatf("output moved to bias_en boost ready = %b%b%b", bias_en, boost, ready));
+      check(known({bias_en, bias_dir, boost, ready}),
+            $sformatf("output moved to bias_en bias_dir boost ready = %b%b%b%b", bias_en, bias_dir, boost, ready));
   end
 
   task automatic expect_cleared(input string what);
-    check({bias_en, boost, ready} === 3'b000,
-          $sformatf("%s: bias_en boost ready = %b%b%b, expected 000", what, bias_en, boost, ready));
+    check({bias_en, bias_dir, boost, ready} === 4'b0000,
+          $sformatf("%s: bias_en bias_dir boost ready = %b%b%b%b, expected 0000", what, bias_en, bias_dir, boost, ready));
   endtask
 
   // watchdog, far beyond the planned cycles
@@ -97,6 +98,7 @@ module wake_sequencer_reset_tb;
 
     // released with known inputs, in the low clock phase
     wake = 1'b0;
+    dir = 1'b1;
     hold_cycles = 8'd100;
     #(12);
     rst_n = 1'b1;
@@ -115,10 +117,22 @@ module wake_sequencer_reset_tb;
     rst_n = 1'b1;
     repeat (110) @(posedge clk);
     #(3);
-    check({bias_en, boost, ready} === 3'b101, "ready after the reset in boost");
+    check({bias_en, bias_dir, boost, ready} === 4'b1101, "ready after the reset in boost");
     rst_n = 1'b0;
     #(1);
     expect_cleared("reset in ready");
+    rst_n = 1'b1;
+
+    // a direction change in read mode, then reset in the restarted boost
+    repeat (110) @(posedge clk);
+    #(7);
+    dir = 1'b0;
+    repeat (5) @(posedge clk);
+    #(3);
+    check({bias_en, bias_dir, boost, ready} === 4'b1010, "boost after the direction change");
+    rst_n = 1'b0;
+    #(1);
+    expect_cleared("reset in the restarted boost");
     rst_n = 1'b1;
 
     // Seeded random run with reset pulses of any width and phase
@@ -129,6 +143,7 @@ module wake_sequencer_reset_tb;
         0, 1, 2: wake = !wake;
         3: hold_cycles = pick(256);
         4: hold_cycles = pick(3);
+        6, 7, 8: dir = !dir;
         5: begin
           rst_n = 1'b0;
           #(1);
