@@ -1,11 +1,10 @@
 // Wake sequencer of the Hoist read channel.
-// A wake request passes a two-flip-flop synchroniser, and the direction request dir
-// passes its own. Once both are through, bias_en and boost rise together, bias_dir
-// takes the direction and a down-counter is loaded from hold_cycles. When the count
-// reaches zero, boost falls and ready rises. While bias_en is high, a new direction
-// restarts the hold in the same way. Dropping wake clears bias_en, boost and ready,
-// and while wake is low every flip-flop but the wake synchroniser runs from a gated
-// clock, so the power-down current stays low.
+// wake and dir each pass a two-flip-flop synchroniser. Once both are through, bias_en
+// and boost rise together, bias_dir takes the direction and a down-counter loads
+// hold_cycles. When the count reaches zero, boost falls and ready rises, and a
+// direction change while bias_en is high restarts the hold in the same way. Dropping
+// wake clears bias_en, boost and ready, and while wake is low every flip-flop but
+// the wake synchroniser runs from a gated clock, so the power-down current stays low.
 
 module wake_sequencer (
     input  logic       clk,
@@ -32,10 +31,9 @@ module wake_sequencer (
     end
   end
 
-  // Clock gate. It opens from the first wake stage, one edge ahead of the state
-  // itself, so that the direction synchroniser is already sampling when wake_sync
-  // rises. It stays open for one edge after wake falls, so that the outputs are
-  // cleared before the clock stops.
+  // Clock gate. It opens from the first wake stage, so that the direction
+  // synchroniser samples from the edge at which wake_sync rises. It stays open for
+  // one edge after wake falls, so that the outputs are cleared before the clock stops.
   logic gate_enable, gate_latched, state_clk;
 
   assign gate_enable = wake_meta | wake_sync | bias_en;
@@ -46,9 +44,9 @@ module wake_sequencer (
 
   assign state_clk = clk & gate_latched;
 
-  // Direction synchroniser. dir_valid marks the first edge at which dir_sync holds
-  // a sample taken since the gate opened. Loading bias_dir any earlier would take
-  // the direction of the last wake and restart the hold two cycles later.
+  // Direction synchroniser. dir_valid rises once dir_sync holds a sample taken
+  // since the gate opened. Loading bias_dir any earlier would take the direction
+  // of the last wake and restart the hold two cycles later.
   logic dir_meta, dir_sync, dir_valid;
 
   always_ff @(posedge state_clk or negedge rst_n) begin
