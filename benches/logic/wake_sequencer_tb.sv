@@ -237,7 +237,12 @@ module wake_sequencer_tb;
   // The edges are read from the observer's record, so that a design that never
   // moves an output still brings the bench to its end.
   function automatic int unsigned edge_time(input int unsigned number);
-    return number == 0 ? 0 : FIRST_EDGE + (number - 1) * PERIOD;
+    return FIRST_EDGE + (number - 1) * PERIOD;
+  endfunction
+
+  function automatic string when(input int unsigned number);
+    if (number == 0) return "never";
+    return $sformatf("at %0d ns", edge_time(number));
   endfunction
 
   task automatic shared_timing;
@@ -247,10 +252,10 @@ module wake_sequencer_tb;
     wake = 1'b1;
     #(270 + GUARD - $realtime);
     expect_outputs(3'b110, "enable edge");
-    check(edge_time(enable_edge) == 270, $sformatf("bias_en rose at %0d ns, not 270 ns", edge_time(enable_edge)));
+    check(edge_time(enable_edge) == 270, $sformatf("bias_en rose %s, not at 270 ns", when(enable_edge)));
     #(2270 + GUARD - $realtime);
     expect_outputs(3'b101, "release edge");
-    check(edge_time(release_edge) == 2270, $sformatf("boost fell at %0d ns, not 2270 ns", edge_time(release_edge)));
+    check(edge_time(release_edge) == 2270, $sformatf("boost fell %s, not at 2270 ns", when(release_edge)));
 
     #(3000 - $realtime);
     dir = 1'b1;
@@ -258,11 +263,11 @@ module wake_sequencer_tb;
     check(bias_dir === 1'b1 && boost === 1'b1 && ready === 1'b0,
           $sformatf("bias_dir %b boost %b ready %b at 3050 ns, expected the restart", bias_dir, boost, ready));
     check(restarts == 1 && edge_time(start_edge) == 3050,
-          $sformatf("%0d restarts, the last at %0d ns, not one at 3050 ns", restarts, edge_time(start_edge)));
+          $sformatf("%0d restarts, the last %s, not one at 3050 ns", restarts, when(start_edge)));
     #(5050 + GUARD - $realtime);
     expect_outputs(3'b101, "release after the direction change");
     check(edge_time(release_edge) == 5050,
-          $sformatf("boost fell at %0d ns after the direction change, not 5050 ns", edge_time(release_edge)));
+          $sformatf("boost fell %s after the direction change, not at 5050 ns", when(release_edge)));
     settle_idle();
     dir = 1'b0;
   endtask
