@@ -17,5 +17,7 @@ Rreset reset_drive rst_n 1k
 
 Rwake wake_request wake 1k
 
-* hold_cycles = 100 (binary 0110 0100) tied at the pins, highest bit first
-xsequencer vccd vss clk rst_n wake vss vccd vccd vss vss vccd vss vss en boost ready wake_sequencer
+* dir tied low and hold_cycles = 100 (binary 0110 0100, highest bit first) tied at the
+* pins. bias_dir stays on its own node, and the channel's dir is driven by the deck.
+xsequencer vccd vss clk rst_n wake vss vss vccd vccd vss vss vccd vss vss en bias_dir boost ready
++ wake_sequencer
