@@ -9,6 +9,6 @@ set_input_delay 4.0 -clock clk [get_ports {rst_n hold_cycles[*]}]
 set_output_delay 4.0 -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
 
-# wake is asynchronous and enters through the two-flip-flop synchroniser
-set_input_delay 0.0 -clock clk [get_ports wake]
-set_false_path -from [get_ports wake]
+# wake and dir are asynchronous and enter through their two-flip-flop synchronisers
+set_input_delay 0.0 -clock clk [get_ports {wake dir}]
+set_false_path -from [get_ports {wake dir}]

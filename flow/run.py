@@ -37,8 +37,9 @@ IDLE_VOLTS = 1.95
 # every path group that the sequencer must show, in both checks
 GROUPS = ("clk", "gated clock", "asynchronous")
 
-# the synchroniser's first stage takes wake, which is asynchronous and false-pathed
-FREE_ENDPOINT = re.compile(r"wake_meta\S*/D")
+# the synchronisers' first stages take wake and dir, which are asynchronous and false-pathed
+FREE_ENDPOINT = re.compile(r"(wake|dir)_meta\S*/D")
+UNCONSTRAINED = re.compile(r"Warning: There (?:is 1 unconstrained endpoint|are (\d+) unconstrained endpoints)\.")
 
 
 class FlowError(Exception):
@@ -123,11 +124,13 @@ def corner_slack(text):
             unannotated = int(line.split()[-1])
         elif line.startswith("hoist_sta unannotated driver "):
             continue
-        elif line == "Warning: There is 1 unconstrained endpoint.":
-            if index >= len(lines) or not FREE_ENDPOINT.fullmatch(lines[index].strip()):
-                raise FlowError("sta found an unconstrained endpoint other than the synchroniser input")
-            free.append(lines[index].strip())
-            index += 1
+        elif UNCONSTRAINED.fullmatch(line):
+            count = int(UNCONSTRAINED.fullmatch(line).group(1) or 1)
+            for _ in range(count):
+                if index >= len(lines) or not FREE_ENDPOINT.fullmatch(lines[index].strip()):
+                    raise FlowError("sta found an unconstrained endpoint other than the synchroniser inputs")
+                free.append(lines[index].strip())
+                index += 1
         elif line == "hoist_sta done":
             done = True
         else:

@@ -62,6 +62,23 @@ def test_unparsed_sta_line_fails():
         corner_slack(text)
 
 
+def test_both_synchroniser_inputs_may_be_unconstrained():
+    text = load("sta_fast.log").replace(
+        "Warning: There is 1 unconstrained endpoint.\n  wake_meta$_DFF_PN0_/D",
+        "Warning: There are 2 unconstrained endpoints.\n  dir_meta$_DFF_PN0_/D\n  wake_meta$_DFF_PN0_/D")
+    worst, _ = corner_slack(text)
+    assert worst == pytest.approx(0.118)
+
+
+def test_third_unconstrained_endpoint_fails():
+    text = load("sta_fast.log").replace(
+        "Warning: There is 1 unconstrained endpoint.\n  wake_meta$_DFF_PN0_/D",
+        "Warning: There are 3 unconstrained endpoints.\n  dir_meta$_DFF_PN0_/D\n  wake_meta$_DFF_PN0_/D\n"
+        "  boost$_DFF_PN0_/D")
+    with pytest.raises(FlowError, match="unconstrained"):
+        corner_slack(text)
+
+
 def test_other_unconstrained_endpoint_fails():
     text = load("sta_fast.log").replace("wake_meta$_DFF_PN0_/D", "boost$_DFF_PN0_/D")
     with pytest.raises(FlowError, match="unconstrained"):
