@@ -2,7 +2,7 @@
 
 The wake and power benches run the wake sequencer as the kit's standard cells, so en and boost reach the channel from real flip-flops, and the power-down current includes the sequencer's clock. `make sequencer` synthesises rtl/wake_sequencer.sv with Yosys onto sky130_fd_sc_hd (typical Liberty, the latch mapped through the flow's cells_latch_hd.v, no lpflow or probe cells) and writes build/sequencer/wake_sequencer.spice with `tools/yosys_spice.py`. The generator reads Yosys's JSON and takes each cell's pin order from the kit's sky130_fd_sc_hd.spice. Nothing it builds is committed, and `make signoff` builds it first.
 
-The netlist holds 70 cells and 764 transistors: 13 dfrtp_1, the clock-gate latch (dlxtn_1) and its and2_0, and 55 gates of logic. Its ports come in this order:
+The netlist holds 83 cells and 907 transistors: 17 dfrtp_1, the clock-gate latch (dlxtn_1) and its and2_0, and 64 gates of logic. Its ports come in this order:
 
 | Port | Direction | Connection in the benches |
 |---|---|---|
@@ -11,16 +11,20 @@ The netlist holds 70 cells and 764 transistors: 13 dfrtp_1, the clock-gate latch
 | clk | input | 50 MHz, rising edges at 10 ns + k * 20 ns, through 1 kohm and a clkbuf_1 on vccd |
 | rst_n | input | bench power-on reset, released at 0.1 us, through 1 kohm |
 | wake | input | the wake request, through 1 kohm |
+| dir | input | tied to vss |
 | hold_cycles_7 to hold_cycles_0 | input | 100 (0110 0100), tied at the pins |
 | bias_en | output | the channel's en |
+| bias_dir | output | its own node, open (the channel's dir is driven by the deck) |
 | boost | output | the channel's boost |
 | ready | output | open |
 
 signoff takes the cell from its `[[cell]]` entry in signoff/hoist.toml, whose `schematic` is the built file. It finds every sky130_fd_sc_hd cell under it in the kit's SPICE and simulates them with the corner's device models, as it does for our own cells. benches/sequencer.spice places the sequencer with its clock, reset and pins. The bench clock reaches clk through a sky130_fd_sc_hd__clkbuf_1 powered from vccd, as a clock driver on the chip would, so the charge of the sequencer's clock pins is drawn from vccd and counted in the power-down current. The buffer delays the clock edges by about 0.25 ns. The wake and power decks include the fixture as the other benches do, but drive neither en_drive nor boost_drive, so the fixture's 1 kohm resistors to en and boost carry no current and the sequencer's outputs drive the channel's pins directly.
 
+The figures in the sections below were measured on the netlist before the direction input (70 cells, 764 transistors, 13 dfrtp_1). The wake and power benches have not been run on the new one yet.
+
 ## Timing
 
-The wake request rises at 0.2 us. The synchroniser takes it at the 0.21 and 0.23 us edges, bias_en and boost rise at the 0.25 us edge, and boost falls 100 cycles later at the 2.25 us edge. The wake bench prints the edges at half swing, and its post-processing fails a run whose boost is not held for 100 clock periods within 2 ns.
+The wake request rises at 0.2 us. On the netlist measured here the synchroniser took it at the 0.21 and 0.23 us edges, bias_en and boost rose at the 0.25 us edge, and boost fell 100 cycles later at the 2.25 us edge. With the direction input, bias_en waits one more edge for the dir synchroniser, so both edges come 20 ns later (0.27 and 2.27 us). The wake bench prints the edges at half swing, and its post-processing fails a run whose boost is not held for 100 clock periods within 2 ns.
 
 | Corner (wake bench, extracted core) | en up, us | boost up, us | boost down, us | t_wake_us | release_error_mv |
 |---|---|---|---|---|---|
