@@ -8,11 +8,12 @@ xchan vdd vccd vss iref en boost dir inp inn outp outn hoist_channel
 .param dir = 0
 
 * The request is a dir edge at the sequencer's input at 0.2 us. Its synchronised copy
-* reaches the channel's dir at the 0.25 us clock edge, where boost rises with it, and
-* boost falls at the 2.25 us edge (hold_cycles = 100).
+* reaches the channel's dir at the 0.25 us clock edge, two cycles on, where boost rises
+* with it, and boost falls hold_cycles later.
 .param t_request = 0.2u
 .param t_change = 0.25u
-.param t_release = 2.25u
+.param hold_cycles = 100
+.param t_release = {t_change + hold_cycles * 20n}
 .param edge = 200p
 .param dir_start = {dir * vdd_dig}
 .param dir_end = {(1 - dir) * vdd_dig}
@@ -33,7 +34,7 @@ Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 * 0.5 us past the release, and every 16 ns over the tone.
 .param pace = 4n
 .param pace_tone = 16n
-Vpace_change pace_mid 0 pulse(0 1 {t_change} {pace} {pace} {pace} {4 * pace} {2.56u / (4 * pace)})
+Vpace_change pace_mid 0 pulse(0 1 {t_change} {pace} {pace} {pace} {4 * pace} {ceil((t_release + 0.5u - t_change) / (4 * pace))})
 Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace_tone} {pace_tone} {pace_tone} {4 * pace_tone} {ceil(2.08u / (4 * pace_tone))})
 Rpace pace 0 1k
 

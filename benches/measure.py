@@ -5,6 +5,11 @@ import math
 import numpy as np
 
 
+# the sequencer's default boost hold, in periods of its 50 MHz clock
+HOLD_CYCLES = 100
+CLOCK_PERIOD = 20e-9
+
+
 class MeasureError(Exception):
     """A waveform that can't give the figure: missing, garbled or out of shape."""
 
@@ -270,3 +275,20 @@ def held_current(time, current, boost, span):
     if np.count_nonzero(inside) < 2:
         raise MeasureError("too few samples in the hold")
     return float(np.min(current[inside]))
+
+
+def direction_held(time, direction, start, level, band):
+    """Raise unless direction stays within band of level from start to the end of the run.
+
+    The wake bench's sequencer loads bias_dir at the edge where en rises, so a wrong
+    direction, or one that changes later in the run, shows here.
+    """
+    _check_waveform(time, direction)
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"too few samples of dir after {start * 1e6:.4g} us")
+    off = np.nonzero(np.abs(direction[inside] - level) > band)[0]
+    if len(off):
+        first = off[0]
+        raise MeasureError(f"dir is at {direction[inside][first]:.3g} V at {time[inside][first] * 1e6:.4g} us, "
+                           f"not at its read-mode {level:.3g} V")

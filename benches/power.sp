@@ -5,11 +5,12 @@ Hoist power bench: power-down current with the sequencer clocked, then active po
 
 xchan vdd vccd vss iref en boost dir inp inn outp outn hoist_channel
 
-* The sequencer has no direction output yet, so dir is held low.
-Vdir dir_drive 0 0
+* the direction requested at the sequencer's dir input, its bias_dir driving the channel
+.param dir = 0
+Vdir_request dir_request 0 {dir * vdd_dig}
 
 * The wake request comes 2 us later than on the wake bench, so bias_en and boost
-* rise at the 2.25 us clock edge and boost falls at 4.25 us.
+* rise at the 2.27 us clock edge and boost falls hold_cycles = 100 later, at 4.27 us.
 .param t_request = 2.2u
 .param clock_pulses = 0
 Vwake wake_request 0 pwl(0 0 {t_request} 0 {t_request + 200p} {vdd_dig})

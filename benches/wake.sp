@@ -5,18 +5,21 @@ Hoist wake bench: wake-up from power-down, a long quiet window in read mode, the
 
 xchan vdd vccd vss iref en boost dir inp inn outp outn hoist_channel
 
-* The sequencer has no direction output yet, so dir is held low.
-Vdir dir_drive 0 0
+* The direction is requested at the sequencer's dir input before the wake, and its
+* bias_dir drives the channel's dir.
+.param dir = 0
+Vdir_request dir_request 0 {dir * vdd_dig}
 
 * The wake request at 0.2 us. The sequencer raises bias_en (en) and boost at the
-* 0.25 us clock edge and drops boost at the 2.25 us edge, and the pacing below
-* follows those two times.
+* 0.27 us clock edge, three cycles on, and drops boost hold_cycles later. The
+* pacing below follows those two times.
 .param t_request = 0.2u
-.param t_enable = 0.25u
-.param t_release = 2.25u
+.param t_enable = 0.27u
+.param hold_cycles = 100
+.param t_release = {t_enable + hold_cycles * 20n}
 .param edge = 200p
 
-* The clock stops after 120 pulses, seven cycles after ready, and stays low from
+* The clock stops after 120 pulses, six cycles after ready, and stays low from
 * 2.4 us. Each running edge forces small steps through the sequencer's 764
 * transistors, and a clocked quiet window would add over two hours a run. The
 * flip-flops' switching current in read mode is therefore not seen here.
@@ -33,6 +36,8 @@ Vwake wake_request 0 pwl(0 0 {t_request} 0 {t_request + edge} {vdd_dig})
 Vread_en read_en 0 {vdd_dig}
 Rread_en read_en en 1e12
 Rread_boost boost 0 1e12
+Vread_dir read_dir 0 {dir * vdd_dig}
+Rread_dir read_dir dir 1e12
 
 Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 
@@ -46,7 +51,7 @@ Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 * cycles at fast_hot.
 .param pace = 2n
 .param pace_tone = 16n
-Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} {2.56u / (4 * pace)})
+Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} {ceil((t_release + 0.5u - t_enable) / (4 * pace))})
 Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace_tone} {pace_tone} {pace_tone} {4 * pace_tone} {ceil(2.08u / (4 * pace_tone))})
 Rpace pace 0 1k
 
@@ -66,22 +71,26 @@ set wr_vecnames
 * read-mode operating point
 alter rread_en = 1
 alter rread_boost = 1
+alter rread_dir = 1
 op
 let out_read = v(outp) - v(outn)
 let en_read = v(en)
 let boost_read = v(boost)
-wrdata wake_read.dat en_read boost_read out_read
+let dir_read = v(dir)
+wrdata wake_read.dat en_read boost_read dir_read out_read
 alter rread_en = 1e12
 alter rread_boost = 1e12
+alter rread_dir = 1e12
 
-save outp outn wake_request en boost clk elem_p elem_sig
+save outp outn wake_request en boost dir clk elem_p elem_sig
 tran 1n 157u 0 100n
 let out = v(outp) - v(outn)
 let wake = v(wake_request)
 let en = v(en)
 let boost = v(boost)
+let dir = v(dir)
 let clock = v(clk)
 let sig = v(elem_p) - v(elem_sig)
-wrdata wake_tran.dat out wake en boost clock sig
+wrdata wake_tran.dat out wake en boost dir clock sig
 .endc
 .end

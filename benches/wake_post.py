@@ -3,8 +3,8 @@
 import os
 import sys
 
-from measure import (MeasureError, read_columns, read_op, release_error, sequencer_edges, tone_gain_db, wake_events,
-                     wake_time)
+from measure import (CLOCK_PERIOD, HOLD_CYCLES, MeasureError, direction_held, read_columns, read_op, release_error,
+                     sequencer_edges, tone_gain_db, wake_events, wake_time)
 
 # output window around the read-mode value
 WINDOW = 5e-3
@@ -12,30 +12,35 @@ WINDOW = 5e-3
 RELEASE_SPAN = 200e-9
 # the tone is fitted from this long after it starts
 TONE_SETTLE = 1e-6
-# logic levels that the read-mode pulls must give: en at vdd_dig (1.6 V or more), boost at vss
+# logic levels that the read-mode pulls must give: en at vdd_dig (1.6 V or more), boost at
+# vss, dir at either
 EN_HIGH = 1.4
-BOOST_LOW = 0.1
-# boost is held for hold_cycles = 100 periods of the 50 MHz clock
-BOOST_HOLD = 100 * 20e-9
+LOGIC_LOW = 0.1
+BOOST_HOLD = HOLD_CYCLES * CLOCK_PERIOD
 HOLD_TOLERANCE = 2e-9
+# dir must hold its read-mode level within this from just after en rises
+DIR_BAND = 0.2
+DIR_SETTLE = 2e-9
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        read = read_op(os.path.join(folder, "wake_read.dat"), ["en_read", "boost_read", "out_read"])
-        if read["en_read"] < EN_HIGH or abs(read["boost_read"]) > BOOST_LOW:
-            raise MeasureError(f"the read-mode op has en at {read['en_read']:.3g} V and boost at "
-                               f"{read['boost_read']:.3g} V")
+        read = read_op(os.path.join(folder, "wake_read.dat"), ["en_read", "boost_read", "dir_read", "out_read"])
+        if read["en_read"] < EN_HIGH or abs(read["boost_read"]) > LOGIC_LOW or \
+                LOGIC_LOW < read["dir_read"] < EN_HIGH:
+            raise MeasureError(f"the read-mode op has en at {read['en_read']:.3g} V, boost at "
+                               f"{read['boost_read']:.3g} V and dir at {read['dir_read']:.3g} V")
         out_read = read["out_read"]
-        wave = read_columns(os.path.join(folder, "wake_tran.dat"), ["out", "wake", "en", "boost", "sig"])
+        wave = read_columns(os.path.join(folder, "wake_tran.dat"), ["out", "wake", "en", "boost", "dir", "sig"])
         time = wave["time"]
         signals = (wave["out"], wave["wake"], wave["boost"], wave["sig"])
 
         t_enable, t_boost, t_release = sequencer_edges(time, wave["en"], wave["boost"])
         if abs(t_release - t_boost - BOOST_HOLD) > HOLD_TOLERANCE:
             raise MeasureError(f"boost was held {(t_release - t_boost) * 1e6:.4g} us, not the "
-                               f"{BOOST_HOLD * 1e6:.4g} us of hold_cycles = 100")
+                               f"{BOOST_HOLD * 1e6:.4g} us of hold_cycles = {HOLD_CYCLES}")
+        direction_held(time, wave["dir"], t_enable + DIR_SETTLE, read["dir_read"], DIR_BAND)
 
         wake_s, reason = wake_time(time, *signals, out_read, WINDOW)
         release_mv = release_error(time, *signals, out_read, RELEASE_SPAN) * 1e3

@@ -4,14 +4,16 @@ Hoist pulsed wake bench: the wake bench with en and boost from bench pulses time
 
 xchan vdd vccd vss iref en boost dir inp inn outp outn hoist_channel
 
-* The sequencer has no direction output yet, so dir is held low.
-Vdir dir_drive 0 0
+* dir, as the sequencer's bias_dir, set before the wake
+.param dir = 0
+Vdir dir_drive 0 {dir * vdd_dig}
 
-* The wake request at 0.2 us, en and boost at the sequencer's 0.25 us clock edge,
-* and boost released at its 2.25 us edge (hold_cycles = 100).
+* The wake request at 0.2 us, en and boost at the sequencer's 0.27 us clock edge,
+* and boost released hold_cycles later.
 .param t_request = 0.2u
-.param t_enable = 0.25u
-.param t_release = 2.25u
+.param t_enable = 0.27u
+.param hold_cycles = 100
+.param t_release = {t_enable + hold_cycles * 20n}
 .param edge = 200p
 
 * The quiet window runs 152 us past the release, five times the slowest read-mode
@@ -39,7 +41,7 @@ Vsig elem_p elem_sig dc 0 sin(0 0.5m 10Meg {t_tone})
 * 0.03 mV at most.
 .param pace = 4n
 .param pace_tone = 16n
-Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} {2.56u / (4 * pace)})
+Vpace_wake pace_mid 0 pulse(0 1 {t_enable} {pace} {pace} {pace} {4 * pace} {ceil((t_release + 0.5u - t_enable) / (4 * pace))})
 Vpace_tone pace pace_mid pulse(0 1 {t_tone - 40n} {pace_tone} {pace_tone} {pace_tone} {4 * pace_tone} {ceil(2.08u / (4 * pace_tone))})
 Rpace pace 0 1k
 
@@ -58,15 +60,17 @@ op
 let out_read = v(outp) - v(outn)
 let en_read = v(en)
 let boost_read = v(boost)
-wrdata wake_read.dat en_read boost_read out_read
+let dir_read = v(dir)
+wrdata wake_read.dat en_read boost_read dir_read out_read
 
-save outp outn wake_request en boost elem_p elem_sig
+save outp outn wake_request en boost dir elem_p elem_sig
 tran 1n 157u 0 40n
 let out = v(outp) - v(outn)
 let wake = v(wake_request)
 let en = v(en)
 let boost = v(boost)
+let dir = v(dir)
 let sig = v(elem_p) - v(elem_sig)
-wrdata wake_tran.dat out wake en boost sig
+wrdata wake_tran.dat out wake en boost dir sig
 .endc
 .end

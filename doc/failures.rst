@@ -553,3 +553,14 @@ Hold counter two cycles long with coarser step pacing (wake bench, fast_hot, ext
    failed the run. The counter's flip-flops need the finer steps while the
    clock runs. The wake bench keeps 2 ns over the wake and takes the coarser
    pacing over the tone alone, after the clock has stopped.
+
+Stale direction loaded at the enable (wake bench, tt, extracted, dir = 1)
+   With the direction input, the synthesised sequencer raised bias_en at the
+   0.25 us edge instead of 0.27 us, loaded bias_dir = 0, and restarted the hold
+   on the next edge, so boost was held 101 cycles and the post-processing
+   failed the run. dir_valid took wake_sync from the ungated clock, and on the
+   first gated edge the AND gate's delay let it see the new wake_sync one edge
+   early. The routed flow fixes such a path with hold buffers, but the bench
+   runs the netlist from synthesis. A flip-flop gate_seen, low on the first
+   gated edge, now holds dir_valid down there, which the RTL bench shows
+   gives the same outputs at every edge.

@@ -47,17 +47,22 @@ module wake_sequencer (
   // Direction synchroniser. dir_valid rises once dir_sync holds a sample taken
   // since the gate opened. Loading bias_dir any earlier would take the direction
   // of the last wake and restart the hold two cycles later.
-  logic dir_meta, dir_sync, dir_valid;
+  // wake_sync rises on the clock edge that the gated clock first passes, so
+  // dir_valid could take the new value there through the AND gate's delay.
+  // gate_seen is still low on that edge and holds dir_valid down.
+  logic dir_meta, dir_sync, dir_valid, gate_seen;
 
   always_ff @(posedge state_clk or negedge rst_n) begin
     if (!rst_n) begin
       dir_meta  <= 1'b0;
       dir_sync  <= 1'b0;
+      gate_seen <= 1'b0;
       dir_valid <= 1'b0;
     end else begin
       dir_meta  <= dir;
       dir_sync  <= dir_meta;
-      dir_valid <= wake_sync;
+      gate_seen <= wake_meta;
+      dir_valid <= wake_sync & gate_seen;
     end
   end
 

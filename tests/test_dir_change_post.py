@@ -10,9 +10,10 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import dir_change_post  # noqa: E402
 from post_runs import EDGE, figures, ramp, run_post  # noqa: E402
-from measure import MeasureError, held_current  # noqa: E402
+from measure import CLOCK_PERIOD, HOLD_CYCLES, MeasureError, held_current  # noqa: E402
 
-T_REQUEST, T_CHANGE, T_RELEASE, T_TONE, T_END = 0.2e-6, 0.25e-6, 2.25e-6, 6e-6, 8e-6
+T_REQUEST, T_CHANGE, T_TONE, T_END = 0.2e-6, 0.25e-6, 6e-6, 8e-6
+T_RELEASE = T_CHANGE + HOLD_CYCLES * CLOCK_PERIOD
 
 
 
@@ -81,7 +82,7 @@ def test_collapsed_sources_give_a_small_figure(tmp_path, monkeypatch, capsys, st
 
 
 def test_short_hold_fails(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, release=T_CHANGE + 50 * 20e-9)
+    write_run(tmp_path, release=T_CHANGE + (HOLD_CYCLES // 2) * CLOCK_PERIOD)
     code, output = run(tmp_path, monkeypatch, capsys)
     assert code == 1
     assert "held" in output

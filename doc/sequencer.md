@@ -14,13 +14,13 @@ The wake sequencer turns the wake request into the channel's enable and servo bo
 | boost | out | servo boost |
 | ready | out | boost released, channel reading |
 
-With the channel benches' timing (rising clock edges at 10 ns + k * 20 ns, wake raised at 0.2 us, hold_cycles = 100), the wake synchroniser takes the request at the 0.21 and 0.23 us edges and the dir synchroniser samples at 0.23 and 0.25 us. bias_en and boost rise at 0.27 us, and boost falls with ready rising at 2.27 us. Before the direction input the enable came one edge earlier, at 0.25 us. The wake bench still starts its finer step pacing at 0.25 us, and the pulsed wake and model benches still place their en and boost pulses at 0.25 and 2.25 us.
+With the channel benches' timing (rising clock edges at 10 ns + k * 20 ns, wake raised at 0.2 us, hold_cycles = 100), the wake synchroniser takes the request at the 0.21 and 0.23 us edges and the dir synchroniser samples at 0.23 and 0.25 us. bias_en and boost rise at 0.27 us, and boost falls with ready rising at 2.27 us. Before the direction input the enable came one edge earlier, at 0.25 us. The pulsed wake bench places its en and boost pulses on these edges, and in the wake and power benches the sequencer's bias_dir drives the channel's dir.
 
 ## Direction change
 
 While bias_en is high, the state compares the synchronised dir with bias_dir at every edge. When they differ, bias_dir takes the new direction and the hold restarts as at a wake: boost rises, ready falls and the counter loads hold_cycles again, also in the middle of a hold. With hold_cycles = 0 the direction changes with no boost and ready stays high. For example, a dir edge at 3.0 us in read mode reaches dir_sync at the 3.03 us edge, bias_dir and boost change at 3.05 us, and boost falls at 5.05 us.
 
-The dir synchroniser shares the state's gated clock, and the gate opens from the first wake stage (wake_meta) rather than from wake_sync. dir is therefore sampled from the edge at which wake_sync rises, and the enable waits one more edge (dir_valid) so that it loads a direction that has passed both flip-flops. A direction changed in power-down is loaded at the enable edge and never restarts the hold, so the next wake keeps its length. We did not clock the dir synchroniser through power-down, because two more ungated flip-flops cost about 2.4 uA at fast_hot. Gating it with the state clock as it was (opening from wake_sync) would load the direction of the last wake at the enable and restart the hold two cycles later. The cost of this scheme is one clock period on every wake.
+The dir synchroniser shares the state's gated clock, and the gate opens from the first wake stage (wake_meta) rather than from wake_sync. dir is therefore sampled from the edge at which wake_sync rises, and the enable waits one more edge (dir_valid) so that it loads a direction that has passed both flip-flops. A direction changed in power-down is loaded at the enable edge and never restarts the hold, so the next wake keeps its length. We did not clock the dir synchroniser through power-down, because two more ungated flip-flops cost about 2.4 uA at fast_hot. Gating it with the state clock as it was (opening from wake_sync) would load the direction of the last wake at the enable and restart the hold two cycles later. The cost of this scheme is one clock period on every wake. wake_sync comes from the ungated clock, and on the first gated edge the AND gate's delay can let dir_valid take its new value one edge early, as it did in the synthesised netlist on transistors. A flip-flop on the gated clock (gate_seen, which takes wake_meta) is still low on that edge and holds dir_valid down, so the enable no longer depends on that race.
 
 ## Logic bench
 
@@ -68,7 +68,7 @@ Timing is then taken from the routed netlist with the OpenRCX parasitics of the 
 
 ### The clock gate in the flow
 
-Yosys maps the gate latch through ORFS's latch map to sky130_fd_sc_hd__dlxtn_1, with the clock on GATE_N, and the AND gate to sky130_fd_sc_hd__and2_1. The synthesised netlist has 80 cells (863 um2), 17 of them dfrtp_1. It had 74 cells (759 um2) and 13 dfrtp_1 before the direction input. No change to the RTL was needed for the latch.
+Yosys maps the gate latch through ORFS's latch map to sky130_fd_sc_hd__dlxtn_1, with the clock on GATE_N, and the AND gate to sky130_fd_sc_hd__and2_1. The synthesised netlist has 77 cells (816 um2), 18 of them dfrtp_1. It had 74 cells (759 um2) and 13 dfrtp_1 before the direction input. No change to the RTL was needed for the latch.
 
 Both tools see the gated clock. OpenSTA propagates clk through the AND gate to the fifteen gated flip-flops and infers a clock-gating check at the AND gate's enable input (path group gated clock), with setup against the rising clock edge and hold against the falling one. The flow's hold repair treats that check like any other, and in the current layout it placed a delay cell between the latch and the AND gate. Left to its defaults, clock tree synthesis also traced through the AND gate, but it put eight clkbuf_8 ahead of the gate, and those toggle in power-down (see the design failures). The flow therefore builds a tree on state_clk only, from clkbuf_1 and clkbuf_2, and the clock port drives the synchroniser, the gate latch and the AND gate directly.
 
@@ -76,14 +76,14 @@ Both tools see the gated clock. OpenSTA propagates clk through the AND gate to t
 
 | Check | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
-| Setup | 6.793 ns | 8.871 ns |
-| Hold | 0.991 ns | 0.137 ns |
-| Clock-gating setup | 7.815 ns | 9.106 ns |
-| Clock-gating hold | 1.288 ns | 0.240 ns |
-| Recovery | 15.157 ns | 15.483 ns |
-| Removal | 2.922 ns | 3.515 ns |
-| Worst (the figure) | 0.991 ns | 0.137 ns |
+| Setup | 5.720 ns | 8.528 ns |
+| Hold | 1.006 ns | 0.145 ns |
+| Clock-gating setup | 7.789 ns | 9.097 ns |
+| Clock-gating hold | 1.308 ns | 0.246 ns |
+| Recovery | 15.160 ns | 15.483 ns |
+| Removal | 2.866 ns | 3.492 ns |
+| Worst (the figure) | 1.006 ns | 0.145 ns |
 
-Routing DRC and antenna violations are both 0. The layout holds 115 cells besides fill and taps, 34 of them timing-repair buffers, and about 1,210 um2 of cells in a 39 by 38 um core (81% of it). Before the direction input it held 96 cells and about 980 um2, and the worst slack was 1.089 ns (slow) and 0.152 ns (fast). These come from the flow bench on the routed layout with its extracted parasitics. One run took 158 s of wall time and 198 s of CPU time on 2 cores.
+Routing DRC and antenna violations are both 0. The layout holds 118 cells besides fill and taps, 35 of them timing-repair buffers, and 1,249 um2 of cells (84% of the core). Before the direction input it held 96 cells and about 980 um2, and the worst slack was 1.089 ns (slow) and 0.152 ns (fast). These come from the flow bench on the routed layout with its extracted parasitics. One run took 163 s of wall time and 203 s of CPU time on 2 cores.
 
-The script also reports the power-down draw from OpenSTA's power report of the same netlist at ff_100C_1v95, with the clock at 50 MHz, wake low and the gate closed. It gives 7.9 uW, 4.06 uA from 1.95 V (3.94 uA before the direction input), nearly all of it in the two wake synchroniser flip-flops and the gate latch. The charge of the clock pins themselves comes from whatever drives clk and is not counted. Note that the channel benches run the synthesised netlist, which has neither this layout's clock tree nor its hold buffers.
+The script also reports the power-down draw from OpenSTA's power report of the same netlist at ff_100C_1v95, with the clock at 50 MHz, wake low and the gate closed. It gives 7.97 uW, 4.09 uA from 1.95 V (3.94 uA before the direction input), nearly all of it in the two wake synchroniser flip-flops and the gate latch. The charge of the clock pins themselves comes from whatever drives clk and is not counted. Note that the channel benches run the synthesised netlist, which has neither this layout's clock tree nor its hold buffers.

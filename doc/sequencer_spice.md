@@ -2,7 +2,7 @@
 
 The wake and power benches run the wake sequencer as the kit's standard cells, so en and boost reach the channel from real flip-flops, and the power-down current includes the sequencer's clock. `make sequencer` synthesises rtl/wake_sequencer.sv with Yosys onto sky130_fd_sc_hd (typical Liberty, the latch mapped through the flow's cells_latch_hd.v, no lpflow or probe cells) and writes build/sequencer/wake_sequencer.spice with `tools/yosys_spice.py`. The generator reads Yosys's JSON and takes each cell's pin order from the kit's sky130_fd_sc_hd.spice. Nothing it builds is committed, and `make signoff` builds it first.
 
-The netlist holds 83 cells and 907 transistors: 17 dfrtp_1, the clock-gate latch (dlxtn_1) and its and2_0, and 64 gates of logic. Its ports come in this order:
+The netlist holds 77 cells and 841 transistors: 18 dfrtp_1, the clock-gate latch (dlxtn_1) and its and2_0, and 57 gates of logic. Its ports come in this order:
 
 | Port | Direction | Connection in the benches |
 |---|---|---|
