@@ -47,7 +47,6 @@ class Parameters:
     # wake-up
     v_gate: float          # g1 - g2 at equilibrium
     t_start: float         # bias start: enable until the gate common mode is up
-    cm_gain: float         # d(x - y) / d(gate common mode), signed
 
     r_mr: float = R_MR
     r_flex: float = R_FLEX
@@ -75,9 +74,9 @@ class Parameters:
 class Timing:
     """Bench timing of the wake-up, in seconds."""
 
-    t_request: float = 0.2e-6
-    t_enable: float = 0.25e-6
-    t_release: float = 2.25e-6
+    t_request: float
+    t_enable: float
+    t_release: float
     window: float = 5e-3
 
 
@@ -186,29 +185,53 @@ def settling_tau(a_1, g0, c_loop):
     return 2 * c_loop / (a_1 * g0)
 
 
-def high_pass(time, signal, tau):
-    """First-order high pass of a piecewise-linear signal that starts from rest, exact at the samples."""
+def low_pass(time, signal, tau):
+    """First-order low pass of a piecewise-linear signal that starts settled, exact at the samples."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    low = np.zeros_like(signal)
+    low = np.empty_like(signal)
+    low[0] = signal[0]
     for k in range(len(time) - 1):
         h = time[k + 1] - time[k]
         decay = math.exp(-h / tau)
         ramp = 1 - tau * (1 - decay) / h
         low[k + 1] = decay * low[k] + (1 - decay) * signal[k] + (signal[k + 1] - signal[k]) * ramp
-    return signal - low
+    return low
 
 
-def check_move(move):
-    """A common-mode move after the release: times from the release, rising, and finite deviations."""
-    time, deviation = (np.asarray(values, dtype=float) for values in move)
-    if len(time) < 2 or len(time) != len(deviation):
-        raise ModelError("the common-mode move needs equal, non-trivial time and deviation arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(deviation))):
-        raise ModelError("the common-mode move holds nan or inf")
-    if time[0] < 0 or np.any(np.diff(time) <= 0):
-        raise ModelError("the common-mode move's times must rise from the release on")
-    return time, deviation
+def ota_current(u, i_tail, g0):
+    """Differential output current of a weak-inversion pair: I_tail tanh(g0 u / I_tail)"""
+    return i_tail * np.tanh(g0 * u / i_tail)
+
+
+@dataclasses.dataclass
+class Release:
+    """What a block run shows around one release, as functions of the time from the release.
+
+    drive is the x - y that the front end shows with g1 - g2 at v_gate, so it holds the
+    element bias, the input bias and the gates' common mode. It is taken as held after the
+    end of the record. glide is the servo's current as a share of its boost-to-read step (1 in
+    boost, 0 in read). kick is the charge that the release puts on the loop capacitance
+    beside the servo's own output current, as a rise of g1 - g2 times C.
+    """
+
+    time: np.ndarray
+    drive: np.ndarray
+    glide: np.ndarray
+    kick: np.ndarray
+    drive_before: float    # drive just before the release
+
+    def __post_init__(self):
+        arrays = [np.asarray(values, dtype=float) for values in (self.time, self.drive, self.glide, self.kick)]
+        self.time, self.drive, self.glide, self.kick = arrays
+        if len(self.time) < 2 or any(len(values) != len(self.time) for values in arrays):
+            raise ModelError("a release needs equal, non-trivial time, drive, glide and kick arrays")
+        if not all(np.all(np.isfinite(values)) for values in arrays) or not math.isfinite(self.drive_before):
+            raise ModelError("a release holds nan or inf")
+        if self.time[0] != 0 or np.any(np.diff(self.time) <= 0):
+            raise ModelError("a release's times must rise from the release on")
+        if np.any(self.glide < 0) or np.any(self.glide > 1):
+            raise ModelError("a glide share must lie between 0 and 1")
 
 
 @dataclasses.dataclass
@@ -217,23 +240,35 @@ class Wake:
     t_slew_end: float
     tau_boost: float
     tau_read: float
-    residual: float       # output error from the boost equilibrium at the release
-    release_step: float   # output error from the read equilibrium just after the release
+    gate_error: float     # g1 - g2 short of its boost equilibrium at the release
+    release_step: float   # output error from the read equilibrium at the release, without the kick and drive
+    release_error: float  # signed output error of largest size in the first 200 ns after the release
     t_settle: float       # boost held: request until the output is within the window
     t_wake: float         # request until the output stays within the window after the release
 
 
-def wake(p, cm_move, timing=Timing(), quiet=152e-6, step=2e-9):
-    """Wake-up trajectory: bias start, slewing of C_diff, boosted settling, release and read-mode decay.
+RELEASE_SPAN = 200e-9
 
-    cm_move holds the gates' common-mode deviation after the release (times from the
-    release, volts), which reaches x - y through cm_gain and then the servo's high pass.
+
+def read_mode_grid(quiet, fine=1e-9, coarse=20e-9, fine_span=2e-6):
+    """Times from the release: fine steps through the glide, coarse ones over the rest of the quiet window."""
+    return np.concatenate([np.arange(0, fine_span, fine), np.arange(fine_span, quiet + coarse / 2, coarse)])
+
+
+def wake(p, timing, release, kick=None, quiet=152e-6):
+    """Wake-up trajectory: bias start, slewing of C_diff, boosted settling, then the release into read mode.
+
+    Before the release the closed forms below hold. From the release on, the servo is
+    stepped in time with its current and g0 gliding from their boost to their read values,
+    driven by the release's drive and kick, so that a release before the end of slewing
+    slews on at the gliding current. kick is the release whose kick is used, when it comes
+    from another block run than the drive.
     """
     a_1 = a1(p.gms, p.r_l, p.r_mr, p.r_flex)
     c_loop = loop_capacitance(p.c_diff, p.c_cm)
     gain = a_1 * abs(p.a2)
-    # output error per volt of gate error (g1 - g2 short of its equilibrium)
-    out_per_gate = -p.front_sign * a_1 * p.a2
+    gate_gain = p.front_sign * a_1
+    kick = kick or release
 
     # bias start, then slewing until the pair leaves full steering
     t0 = timing.t_enable + p.t_start
@@ -247,22 +282,44 @@ def wake(p, cm_move, timing=Timing(), quiet=152e-6, step=2e-9):
     settle = t1 + tau_boost * math.log(gate_error / limit) if gate_error > limit else t1
     t_settle = settle - timing.t_request
 
-    if timing.t_release <= t1:
-        raise ModelError("boost is released before C_diff has slewed")
-    residual = out_per_gate * math.copysign(gate_error, p.v_gate) * math.exp(-(timing.t_release - t1) / tau_boost)
+    # gate error at the release
+    if timing.t_release <= t0:
+        raise ModelError("boost falls before the gates' common mode is up")
+    if timing.t_release < t1:
+        gate_error = abs(p.v_gate) - (timing.t_release - t0) * p.i_tail_boost / (2 * c_loop)
+    else:
+        gate_error *= math.exp(-(timing.t_release - t1) / tau_boost)
 
-    # release: the servo's equilibrium moves with its offset, and the output follows x - y
-    shift = p.a2 * (p.offset_boost - p.offset_read)
-    release_step = residual + shift
-    tau_read = settling_tau(a_1, p.g0_read, c_loop)
+    # The boosted loop holds x - y at its boost offset against the drive, so the gates start
+    # from there, short of it by the gate error.
+    gate_boost = p.v_gate + (p.offset_boost - release.drive_before) / gate_gain
+    gate = gate_boost - math.copysign(gate_error, p.v_gate)
+    release_step = p.a2 * (gate_gain * (gate - p.v_gate) + release.drive_before - p.offset_read)
 
-    # read mode: the step decays with the read loop, and the common-mode move adds its own
-    move_time, deviation = check_move(cm_move)
-    if move_time[-1] < quiet:
-        move_time, deviation = np.append(move_time, quiet), np.append(deviation, 0.0)
-    time = np.arange(0, quiet, step)
-    error = release_step * np.exp(-time / tau_read)
-    error += p.cm_gain * p.a2 * np.interp(time, move_time, high_pass(move_time, deviation, tau_read))
+    # read mode: the servo glides from its boost to its read current
+    time = read_mode_grid(quiet)
+    drive = np.interp(time, release.time, release.drive)
+    share = np.interp(time, release.time, release.glide, right=release.glide[-1])
+    charge = np.interp(time, kick.time, kick.kick, right=kick.kick[-1])
+    current = p.i_tail_read + (p.i_tail_boost - p.i_tail_read) * share
+    g0 = p.g0_read + (p.g0_boost - p.g0_read) * share
+    offset = p.offset_read + (p.offset_boost - p.offset_read) * share
+
+    xy = np.empty_like(time)
+    xy[0] = gate_gain * (gate - p.v_gate) + drive[0]
+    for k in range(len(time) - 1):
+        h = time[k + 1] - time[k]
+        u = xy[k] - offset[k]
+        slope = g0[k] / np.cosh(g0[k] * u / current[k]) ** 2
+        # C d(g1 - g2)/dt = -sign I_out / 2, taken implicitly in g1 - g2 so that the boosted steps stay stable
+        rate = -p.front_sign * ota_current(u, current[k], g0[k]) / (2 * c_loop)
+        gate += h * rate / (1 + h * a_1 * slope / (2 * c_loop)) + (charge[k + 1] - charge[k]) / c_loop
+        xy[k + 1] = gate_gain * (gate - p.v_gate) + drive[k + 1]
+
+    error = low_pass(time, p.a2 * (xy - p.offset_read), 1 / (2 * math.pi * p.f_out))
+    early = time <= RELEASE_SPAN
+    release_error = float(error[early][np.argmax(np.abs(error[early]))])
+
     outside = np.nonzero(np.abs(error) > timing.window)[0]
     if len(outside) == 0:
         t_wake = timing.t_release - timing.t_request
@@ -271,26 +328,26 @@ def wake(p, cm_move, timing=Timing(), quiet=152e-6, step=2e-9):
     else:
         index = outside[-1]
         e0, e1 = abs(error[index]), abs(error[index + 1])
-        t_exit = time[index] + (e0 - timing.window) * step / (e0 - e1)
+        t_exit = time[index] + (e0 - timing.window) * (time[index + 1] - time[index]) / (e0 - e1)
         t_wake = timing.t_release + t_exit - timing.t_request
 
-    return Wake(t0, t1, tau_boost, tau_read, residual, release_step, t_settle, t_wake)
+    return Wake(t0, t1, tau_boost, settling_tau(a_1, p.g0_read, c_loop), gate_error, release_step,
+                release_error, t_settle, t_wake)
 
 
-def minimum_hold(p, cm_move, timing=Timing(), period=20e-9, longest=255):
+def minimum_hold(p, timing, release, period=20e-9, longest=255):
     """Fewest boost periods after which the output stays in the window from the release on.
 
     None when even the longest hold leaves the output outside the window.
     """
     def wakes_at_release(hold):
-        release = timing.t_enable + hold * period
+        moved = dataclasses.replace(timing, t_release=timing.t_enable + hold * period)
         try:
-            result = wake(p, cm_move, dataclasses.replace(timing, t_release=release))
+            result = wake(p, moved, release)
         except ModelError:
             return False
-        return result.t_wake <= release - timing.t_request + period / 1000
+        return result.t_wake <= moved.t_release - timing.t_request + period / 1000
 
-    check_move(cm_move)
     if not wakes_at_release(longest):
         return None
 

@@ -13,13 +13,12 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import hoist_model as hm  # noqa: E402
 import model as bench  # noqa: E402
-from hoist_model import ModelError, Parameters, Timing  # noqa: E402
+from hoist_model import ModelError, Parameters, Release, Timing  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model import BenchError  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 TIMING = Timing(t_request=0.2e-6, t_enable=0.25e-6, t_release=2.25e-6, window=5e-3)
-QUIET_CM = (np.array([0.0, 50e-6]), np.array([0.0, 0.0]))
 
 
 def case(name):
@@ -30,8 +29,7 @@ def parameters(**changes):
     """A channel near the architecture's numbers: 2/gms = 30 ohm, R_L = 245 ohm, so A1 = 7."""
     values = dict(gms=2 / 30, r_l=245.0, f_in=300e6, c_x=1e-12, front_sign=-1.0, a2=5.0, f_out=100e6,
                   c_diff=100e-12, c_cm=0.0, g0_read=4e-6, g0_boost=800e-6, i_tail_read=0.4e-6,
-                  i_tail_boost=80e-6, offset_read=0.0, offset_boost=0.0, v_gate=0.25, t_start=0.5e-6,
-                  cm_gain=0.0)
+                  i_tail_boost=80e-6, offset_read=0.0, offset_boost=0.0, v_gate=0.25, t_start=0.5e-6)
     values.update(changes)
     return Parameters(**values)
 
@@ -99,15 +97,28 @@ def test_log_interpolation_and_its_range():
 
 # wake-up
 
-def test_slew_gives_each_gate_half_the_tail():
-    # 100 pF over 0.2 V with 80 uA of tail: 0.5 us, not 0.25 us
-    assert hm.slew_time(100e-12, 0.2, 80e-6) == pytest.approx(0.5e-6, rel=1e-12)
-    assert hm.slew_time(100e-12, -0.1, 80e-6) == 0
+C_LOOP = 100e-12
+TAU_READ = 2 * C_LOOP / (7 * 4e-6)
+
+
+def release(drive=None, glide_tau=None, kick=0.0, drive_before=0.0, end=160e-6):
+    """A release with the servo at its read current 1 ns after boost falls, or gliding with glide_tau."""
+    time = np.concatenate([[0.0], np.geomspace(1e-9, end, 400)])
+    if glide_tau is None:
+        glide = np.where(time > 0, 0.0, 1.0)
+    else:
+        glide = np.exp(-time / glide_tau)
+    drives = np.zeros_like(time) if drive is None else drive(time)
+    charges = np.where(time > 0, kick, 0.0)
+    return Release(time, drives, glide, charges, drive_before)
+
+
+QUIET = release()
 
 
 def test_settling_of_a_known_tau():
     p = parameters()
-    result = hm.wake(p, QUIET_CM, TIMING)
+    result = hm.wake(p, TIMING, QUIET)
     tau = 2 * 100e-12 / (7 * 800e-6)
     error_slew = 80e-6 / (800e-6 * 7)
     t_slew = 100e-12 * (0.25 - error_slew) / 40e-6
@@ -118,72 +129,125 @@ def test_settling_of_a_known_tau():
 
 
 def test_settling_catches_a_halved_g0():
-    fast = hm.wake(parameters(), QUIET_CM, TIMING).t_settle
-    slow = hm.wake(parameters(g0_boost=400e-6), QUIET_CM, TIMING).t_settle
+    fast = hm.wake(parameters(), TIMING, QUIET).t_settle
+    slow = hm.wake(parameters(g0_boost=400e-6), TIMING, QUIET).t_settle
     assert slow > 1.05 * fast
 
 
 def test_minimum_hold_is_the_settling_time_in_clock_periods():
     # with no offset shift the output stays in the window once the residual is under 5 mV
     p = parameters()
-    settle = hm.wake(p, QUIET_CM, TIMING).t_settle
+    settle = hm.wake(p, TIMING, QUIET).t_settle
     expected = math.ceil((settle + 0.2e-6 - 0.25e-6) / 20e-9)
-    assert hm.minimum_hold(p, QUIET_CM, TIMING) == expected
+    assert hm.minimum_hold(p, TIMING, QUIET) == expected
     assert 50 < expected < 100
 
 
 def test_minimum_hold_catches_a_halved_g0():
-    fast = hm.minimum_hold(parameters(), QUIET_CM, TIMING)
-    slow = hm.minimum_hold(parameters(g0_boost=400e-6), QUIET_CM, TIMING)
+    fast = hm.minimum_hold(parameters(), TIMING, QUIET)
+    slow = hm.minimum_hold(parameters(g0_boost=400e-6), TIMING, QUIET)
     assert slow > fast + 3
 
 
 def test_minimum_hold_of_a_step_that_never_fits_has_no_value():
     # a 10 mV release step leaves the window whatever the hold
-    assert hm.minimum_hold(parameters(offset_boost=2e-3), QUIET_CM, TIMING) is None
+    assert hm.minimum_hold(parameters(offset_boost=2e-3), TIMING, QUIET) is None
 
 
 def test_release_step_decays_with_the_read_loop():
     # 2 mV of servo offset shift times A2 = 5 is a 10 mV step, out after tau_read ln 2
-    tau_read = 2 * 100e-12 / (7 * 4e-6)
     for sign in (1, -1):
-        result = hm.wake(parameters(offset_boost=sign * 2e-3), QUIET_CM, TIMING, step=1e-9)
-        assert result.release_step == pytest.approx(sign * 10e-3, rel=1e-6)
-        assert result.t_wake == pytest.approx(2.05e-6 + tau_read * math.log(2), rel=1e-4)
+        result = hm.wake(parameters(offset_boost=sign * 2e-3), TIMING, QUIET)
+        assert result.release_step == pytest.approx(sign * 10e-3, rel=1e-3)
+        assert result.release_error == pytest.approx(sign * 10e-3, rel=1e-3)
+        # the pair's tanh slows the read loop by about 0.1% at 2 mV
+        assert result.t_wake == pytest.approx(2.05e-6 + TAU_READ * math.log(2), rel=2e-3)
 
 
 def test_release_step_that_never_settles_fails():
     with pytest.raises(ModelError):
-        hm.wake(parameters(offset_boost=2e-3, g0_read=1e-9), QUIET_CM, TIMING)
+        hm.wake(parameters(offset_boost=2e-3, g0_read=1e-9), TIMING, QUIET)
 
 
-def test_high_pass_of_a_step_and_of_an_exponential():
-    time = np.linspace(0, 20e-6, 2001)
+def test_kick_reaches_the_output_with_its_sign():
+    # 1 fC on 100 pF is 10 uV at the gates, times -A1 A2 = -35 at the output
+    for charge in (1e-15, -1e-15, 2e-15):
+        result = hm.wake(parameters(), TIMING, release(kick=charge))
+        assert result.release_error == pytest.approx(-35 * charge / C_LOOP, rel=0.01)
+
+
+def test_drive_reaches_the_output_and_the_read_loop_takes_it_out():
+    # a 2 mV step at x - y is 10 mV at the output, out after tau_read ln 2
+    for size in (2e-3, -2e-3, 4e-3):
+        result = hm.wake(parameters(), TIMING, release(drive=lambda time: np.where(time > 0, size, 0.0)))
+        assert result.release_error == pytest.approx(5 * size, rel=0.01)
+        expected = 2.05e-6 + TAU_READ * math.log(abs(size) * 5 / 5e-3)
+        assert result.t_wake == pytest.approx(expected, rel=2e-3)
+
+
+def test_drive_before_the_release_is_held_by_the_boosted_loop():
+    # the boosted loop cancels a drive held through the release, so nothing moves
+    result = hm.wake(parameters(), TIMING, release(drive=lambda time: 0 * time + 1e-3, drive_before=1e-3))
+    assert result.release_error == pytest.approx(0, abs=1e-6)
+
+
+def test_release_during_slewing_slews_on_at_the_read_current():
+    # de/dt = -(I / 2C) tanh(k e) with k = A1 g0 / I gives t = tau_read ln(sinh(k e0) / sinh(k e1))
+    p = parameters()
+    t0 = 0.25e-6 + 0.5e-6
+    early = dataclasses.replace(TIMING, t_release=t0 + 0.1e-6)
+    result = hm.wake(p, early, QUIET)
+    e0 = 0.25 - 0.1e-6 * 80e-6 / (2 * C_LOOP)
+    k = 7 * 4e-6 / 0.4e-6
+    e1 = 5e-3 / 35
+    expected = early.t_release - 0.2e-6 + TAU_READ * math.log(math.sinh(k * e0) / math.sinh(k * e1))
+    assert result.gate_error == pytest.approx(e0, rel=1e-9)
+    assert result.t_wake == pytest.approx(expected, rel=2e-3)
+
+
+def test_glide_slews_on_at_the_boost_current():
+    # a glide of 0.25 us keeps about 0.25 us of boost current, 0.1 V of slewing at 0.4 V/us
+    p = parameters()
+    early = dataclasses.replace(TIMING, t_release=0.25e-6 + 0.5e-6 + 0.1e-6)
+    at_once = hm.wake(p, early, QUIET).t_wake
+    gliding = hm.wake(p, early, release(glide_tau=0.25e-6)).t_wake
+    longer = hm.wake(p, early, release(glide_tau=0.5e-6)).t_wake
+    rate = 0.4e-6 / (2 * C_LOOP)
+    assert at_once - gliding == pytest.approx(0.1 / rate, rel=0.05)
+    assert at_once - longer == pytest.approx(0.2 / rate, rel=0.05)
+
+
+def test_release_before_the_gates_are_up_fails():
+    with pytest.raises(ModelError):
+        hm.wake(parameters(), dataclasses.replace(TIMING, t_release=0.7e-6), QUIET)
+
+
+def test_release_must_be_well_formed():
+    time = np.array([0.0, 1e-6, 2e-6])
+    zeros = np.zeros(3)
+    with pytest.raises(ModelError):
+        Release(time, zeros, zeros, zeros[:2], 0.0)
+    with pytest.raises(ModelError):
+        Release(time, np.array([0.0, np.nan, 0.0]), zeros, zeros, 0.0)
+    with pytest.raises(ModelError):
+        Release(time[::-1], zeros, zeros, zeros, 0.0)
+    with pytest.raises(ModelError):
+        Release(time + 1e-9, zeros, zeros, zeros, 0.0)
+    with pytest.raises(ModelError):
+        Release(time, zeros, zeros + 1.5, zeros, 0.0)
+
+
+def test_low_pass_of_a_step():
+    time = np.linspace(0, 20e-9, 2001)
     step = np.where(time > 0, 1.0, 0.0)
-    assert hm.high_pass(time, step, 2e-6)[-1] == pytest.approx(math.exp(-10), abs=1e-6)
-    # the first sample ramps the step over 10 ns, which delays it by 5 ns
-    assert hm.high_pass(time, step, 2e-6)[200] == pytest.approx(math.exp(-(2e-6 - 5e-9) / 2e-6), rel=1e-4)
-
-    # a step that returns with 10 us, through the 2 us high pass
-    a, b = 1 / 2e-6, 1 / 10e-6
-    time = np.concatenate([[0.0], np.linspace(1e-12, 20e-6, 4001)])
-    move = np.where(time > 0, np.exp(-b * time), 0.0)
-    expected = (a * math.exp(-a * 5e-6) - b * math.exp(-b * 5e-6)) / (a - b)
-    assert hm.high_pass(time, move, 2e-6)[1001] == pytest.approx(expected, rel=1e-3)
+    # the first sample ramps the step over 10 ps, which delays it by 5 ps
+    assert hm.low_pass(time, step, 2e-9)[1000] == pytest.approx(1 - math.exp(-(10e-9 - 5e-12) / 2e-9), rel=1e-4)
+    assert hm.low_pass(time, 3 + 0 * time, 2e-9)[-1] == pytest.approx(3, rel=1e-12)
 
 
-def test_common_mode_move_reaches_the_output():
-    # 10 mV that returns with 20 us, through cm_gain 0.1 and A2 = 5: 5 mV at the release
-    time = np.concatenate([[0.0], np.linspace(1e-9, 100e-6, 20001)])
-    move = (time, np.where(time > 0, -10e-3 * np.exp(-time / 20e-6), 0.0))
-    quiet = hm.wake(parameters(), QUIET_CM, TIMING)
-    moved = hm.wake(parameters(cm_gain=0.2), move, TIMING)
-    assert quiet.t_wake == pytest.approx(2.05e-6)
-    assert moved.t_wake > 2.1e-6
-    with pytest.raises(ModelError):
-        hm.wake(parameters(), (time[::-1], move[1]), TIMING)
-    with pytest.raises(ModelError):
-        hm.wake(parameters(), (time, np.full_like(time, np.nan)), TIMING)
+def test_ota_current_is_g0_small_and_the_tail_large():
+    assert hm.ota_current(1e-6, 80e-6, 800e-6) == pytest.approx(0.8e-9, rel=1e-6)
+    assert hm.ota_current(-1.0, 80e-6, 800e-6) == pytest.approx(-80e-6, rel=1e-9)
 
 
 def test_missing_or_garbled_parameter_fails():
@@ -196,7 +260,7 @@ def test_missing_or_garbled_parameter_fails():
     with pytest.raises(ModelError):
         parameters(front_sign=0.5)
     values = dataclasses.asdict(parameters())
-    del values["cm_gain"]
+    del values["t_start"]
     with pytest.raises(TypeError):
         Parameters(**values)
 
@@ -264,76 +328,183 @@ def test_corner_of_a_single_pole():
         bench.corner_3db(frequency, 3 + 0 * values, 1e5)
 
 
-def held_record(tau=30e-9, t_exit=1.9e-6, out_boost=0.2e-3, end=6e-6):
+def hold_record(tau=30e-9, t_exit=1.9e-6, out_boost=0.2e-3, end=6e-6, t_release=2.27e-6):
     time = np.arange(0, end, 1e-9)
     wake = np.where(time >= 0.2e-6, 1.8, 0.0)
+    boost = np.where((time >= 0.27e-6) & (time < t_release), 1.8, 0.0)
     error = np.where(time < 1.2e-6, 0.0, 5e-3 * np.exp(-(time - t_exit) / tau))
     error = np.where((time >= 1.2e-6) & (time < 1.3e-6), 1.8, error)
-    return time, out_boost + error, wake, out_boost
+    return time, out_boost + error, wake, boost, out_boost
 
 
 def test_held_settling_of_a_known_exponential():
-    time, out, wake, out_boost = held_record()
-    value, _ = bench.settle_time(time, out, wake, out_boost, 5e-3)
+    time, out, wake, boost, out_boost = hold_record()
+    value, _ = bench.settle_time(time, out, wake, boost, out_boost, 5e-3)
     assert value == pytest.approx(1.7e-6, rel=1e-3)
-    time, out, wake, out_boost = held_record(t_exit=1.5e-6)
-    value, _ = bench.settle_time(time, 2 * out_boost - out, wake, out_boost, 5e-3)
+    time, out, wake, boost, out_boost = hold_record(t_exit=1.5e-6)
+    value, _ = bench.settle_time(time, 2 * out_boost - out, wake, boost, out_boost, 5e-3)
     assert value == pytest.approx(1.3e-6, rel=1e-3)
 
 
-def test_held_run_still_outside_has_no_value():
-    time, out, wake, out_boost = held_record()
-    value, reason = bench.settle_time(time, out + 0.1, wake, out_boost, 5e-3)
+def test_held_settling_ignores_the_release():
+    # a 10 mV release error after boost falls is the read mode's, not the boosted settling's
+    time, out, wake, boost, out_boost = hold_record()
+    out = np.where(time > 2.27e-6, out + 10e-3, out)
+    value, _ = bench.settle_time(time, out, wake, boost, out_boost, 5e-3)
+    assert value == pytest.approx(1.7e-6, rel=1e-3)
+
+
+def test_held_run_still_outside_at_the_release_has_no_value():
+    time, out, wake, boost, out_boost = hold_record(t_release=1.8e-6)
+    value, reason = bench.settle_time(time, out, wake, boost, out_boost, 5e-3)
     assert value is None and "still" in reason
 
 
 def test_held_run_that_never_leaves_the_window_has_no_value():
-    time, _, wake, out_boost = held_record()
-    value, reason = bench.settle_time(time, 0 * time, wake, out_boost, 5e-3)
+    time, _, wake, boost, out_boost = hold_record()
+    value, reason = bench.settle_time(time, 0 * time, wake, boost, out_boost, 5e-3)
     assert value is None and "no wake-up" in reason
 
 
 def test_held_run_that_is_garbled_fails():
-    time, out, wake, out_boost = held_record()
+    time, out, wake, boost, out_boost = hold_record()
     with pytest.raises(MeasureError):
-        bench.settle_time(time, out[:-1], wake, out_boost, 5e-3)
+        bench.settle_time(time, out[:-1], wake, boost, out_boost, 5e-3)
     with pytest.raises(MeasureError):
-        bench.settle_time(time, out, 0 * wake, out_boost, 5e-3)
+        bench.settle_time(time, out, 0 * wake, boost, out_boost, 5e-3)
     with pytest.raises(MeasureError):
-        bench.settle_time(time, np.full_like(time, np.nan), wake, out_boost, 5e-3)
+        bench.settle_time(time, out, wake, 0 * boost, out_boost, 5e-3)
+    with pytest.raises(MeasureError):
+        bench.settle_time(time, np.full_like(time, np.nan), wake, boost, out_boost, 5e-3)
 
 
-def release_record(path, step=-8e-3, tau_cm=15e-6, t_up=1.3e-6):
-    time = np.concatenate([np.arange(0, 2.25e-6, 2e-9), np.arange(2.25e-6, 47e-6, 15e-9)])
+def kicked_record(first, second, t_release=2.27e-6):
+    """An output that settles on 0.1 mV, with a spike of first at 5 ns and of second at 50 ns past the release."""
+    time = np.arange(0, 3e-6, 1e-9)
+    boost = np.where((time >= 0.27e-6) & (time < t_release), 1.8, 0.0)
+    out = 0.1e-3 + first * np.exp(-((time - t_release - 5e-9) / 2e-9) ** 2)
+    out += second * np.exp(-((time - t_release - 50e-9) / 2e-9) ** 2)
+    return time, out, boost
+
+
+def test_release_error_keeps_the_sign_of_the_largest_error():
+    for first, second in ((-1e-3, 0.5e-3), (0.5e-3, -1e-3), (1e-3, -0.5e-3), (-0.5e-3, 1e-3)):
+        time, out, boost = kicked_record(first, second)
+        largest = first if abs(first) > abs(second) else second
+        assert bench.release_error(time, out, boost, 0.1e-3) == pytest.approx(largest, rel=1e-3)
+
+
+def test_release_error_looks_only_at_the_span():
+    # a spike 250 ns past the release is outside the 200 ns span
+    time, out, boost = kicked_record(-0.5e-3, 0.0)
+    out = out + 2e-3 * np.exp(-((time - 2.27e-6 - 250e-9) / 2e-9) ** 2)
+    assert bench.release_error(time, out, boost, 0.1e-3) == pytest.approx(-0.5e-3, rel=1e-3)
+
+
+def test_release_error_fails_on_bad_input():
+    time, out, boost = kicked_record(-1e-3, 0.0)
+    with pytest.raises(MeasureError):
+        bench.release_error(time, out, 0 * boost, 0.1e-3)
+    with pytest.raises(MeasureError):
+        bench.release_error(time, out[:-1], boost, 0.1e-3)
+    with pytest.raises(MeasureError):
+        bench.release_error(time, np.full_like(out, np.nan), boost, 0.1e-3)
+
+
+def release_columns(t_release=2.27e-6, t_up=1.3e-6, step=-8e-3, tau_cm=15e-6, end=47e-6):
+    """A release run as read_release gives it: the common mode comes up, then moves and returns."""
+    time = np.concatenate([np.arange(0, t_release, 2e-9), np.arange(t_release, end, 15e-9)])
     gate_cm = np.where(time < t_up, 0.5 * (time > 0.5e-6), 1.8)
     # an early bump, as the element side comes up, before the last rise
     gate_cm = np.where((time > 0.7e-6) & (time < 0.8e-6), 1.75, gate_cm)
-    after = time >= 2.25e-6
-    gate_cm = np.where(after, 1.8 + step * (1 - np.exp(-(time - 2.25e-6) / 0.1e-6))
-                       * np.exp(-(time - 2.25e-6) / tau_cm), gate_cm)
-    with open(path, "w") as handle:
-        handle.write(" time gate_cm element\n")
-        for row in zip(time, gate_cm, 0 * time + 5.5e-3):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    after = time >= t_release
+    gate_cm = np.where(after, 1.8 + step * (1 - np.exp(-(time - t_release) / 0.1e-6))
+                       * np.exp(-(time - t_release) / tau_cm), gate_cm)
+    return {"time": time, "gate_cm": gate_cm, "gate_diff": 0 * time + 0.25, "xy": 0 * time,
+            "servo_current": np.where(after, 10e-6 + 600e-6 * np.exp(-(time - t_release) / 0.25e-6), 610e-6)}
 
 
-def test_release_figures_of_a_known_move(tmp_path):
-    path = tmp_path / "release.dat"
-    release_record(path)
-    t_start, (time, deviation), peak = bench.release_figures(str(path))
-    assert t_start == pytest.approx(1.3e-6 - 0.25e-6, abs=3e-9)
-    assert time[0] == pytest.approx(0, abs=1e-12)
-    assert deviation[0] == pytest.approx(0, abs=1e-9)
+def test_release_figures_of_a_known_move():
+    t_start, peak = bench.release_figures(release_columns(), bench.timing(100))
+    assert t_start == pytest.approx(1.3e-6 - 0.27e-6, abs=3e-9)
     assert peak == pytest.approx(-8e-3 * 0.9607, rel=0.005)
-    index = np.searchsorted(time, 15e-6)
-    assert deviation[index] == pytest.approx(-8e-3 * math.exp(-time[index] / 15e-6), rel=1e-3)
 
 
-def test_release_figures_without_a_return_fail(tmp_path):
-    path = tmp_path / "release.dat"
-    release_record(path, tau_cm=1e-3)
+def test_release_figures_without_a_return_fail():
     with pytest.raises(BenchError):
-        bench.release_figures(str(path))
+        bench.release_figures(release_columns(tau_cm=1e-3), bench.timing(100))
+
+
+def test_release_figures_accept_a_return_to_a_new_level():
+    # the common mode settles 1 mV off its boost value, with 15 us, over a 44.73 us run
+    columns = release_columns()
+    after = columns["time"] >= 2.27e-6
+    columns["gate_cm"] = np.where(after, columns["gate_cm"] + 1e-3 * (1 - np.exp(-(columns["time"] - 2.27e-6) / 0.1e-6)),
+                                  columns["gate_cm"])
+    _, peak = bench.release_figures(columns, bench.timing(100))
+    assert peak < -6e-3
+
+
+def test_glide_share_of_a_known_fall():
+    time = np.linspace(0, 20e-6, 2001)
+    current = 10e-6 + 600e-6 * np.exp(-time / 0.25e-6)
+    share = bench.glide_share(time, current, 610e-6)
+    assert share[0] == pytest.approx(1, rel=1e-6)
+    assert share[25] == pytest.approx(math.exp(-1), rel=1e-3)
+    assert share[-1] == pytest.approx(0, abs=1e-9)
+    with pytest.raises(BenchError):
+        bench.glide_share(time, current[::-1], 10e-6)
+
+
+def test_kick_charge_of_a_gate_step():
+    # g1 - g2 falls 20 uV with the servo's input at its offset: -2 fC on 100 pF, held after 1 us
+    p = parameters()
+    time = np.linspace(0, 3e-6, 3001)
+    gate_diff = 0.25 - 20e-6 * (time > 10e-9)
+    charge = bench.kick_charge(time, gate_diff, 0 * time, 0 * time, p)
+    assert charge[500] == pytest.approx(-2e-15, rel=1e-9)
+    assert charge[-1] == pytest.approx(-2e-15, rel=1e-9)
+
+
+def test_kick_charge_takes_out_the_servo_current():
+    # 1 mV at the read-mode servo's input pushes 4 nA, half of it into g1 - g2 times C, so the gates
+    # rise 20 uV a us (front_sign -1); a gate rise at exactly that rate leaves no kick
+    p = parameters()
+    time = np.linspace(0, 3e-6, 3001)
+    rate = 4e-9 / 2 / 100e-12
+    charge = bench.kick_charge(time, 0.25 + rate * time, 0 * time + 1e-3, 0 * time, p)
+    assert np.max(np.abs(charge)) < 1e-3 * 100e-12 * rate * 1e-6
+    charge = bench.kick_charge(time, 0.25 + 0 * time, 0 * time + 1e-3, 0 * time, p)
+    assert charge[1000] == pytest.approx(-2e-9 * 1e-6 * 0.999, rel=2e-3)
+    assert charge[-1] == charge[1000]
+
+
+def test_release_moves_take_the_gate_difference_out_of_x_minus_y():
+    p = parameters()
+    columns = release_columns()
+    after = columns["time"] >= 2.27e-6
+    # 10 uV more on g1 - g2 gives -70 uV at x - y, so a drive of 0.1 mV shows as 30 uV
+    columns["gate_diff"] = np.where(after, 0.25001, 0.25)
+    columns["xy"] = np.where(after, 30e-6, 0.0)
+    release = bench.release_moves(columns, p, 2.27e-6)
+    assert release.time[0] == 0
+    assert release.drive_before == pytest.approx(0, abs=1e-12)
+    assert release.drive[-1] == pytest.approx(100e-6, rel=1e-6)
+    assert release.glide[0] == pytest.approx(1, rel=1e-3)
+    shifted = bench.release_moves(columns, p, 2.27e-6, glide=release, kick=release)
+    assert shifted.kick[-1] == release.kick[-1]
+
+
+def test_release_moves_fail_on_a_run_that_misses_the_release():
+    with pytest.raises(BenchError):
+        bench.release_moves(release_columns(end=2e-6, t_release=2.5e-6), parameters(), 2.5e-6)
+
+
+def test_release_run_that_is_garbled_fails():
+    with pytest.raises(BenchError):
+        bench.read_release(case("wrdata_nan.dat"))
+    with pytest.raises(BenchError):
+        bench.read_release(case("no_such_file.dat"))
 
 
 def test_input_stage_roles_of_an_extracted_netlist():
@@ -360,24 +531,68 @@ def cells_text():
     return text
 
 
-def test_block_decks_place_the_servo_by_its_own_ports(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(cells_text())
-    decks = bench.Decks("header.spice", str(cells), 3.3, 1.8)
-    release = decks.release()
-    assert "xservo vdd vss x y g1 g2 g1 g2 vcm ibn_ota en_hv en_hv_b boost_hv boost_hv_b servo_ota" in release
-    assert "xmid vdd vss en_hv en_hv_b boost_hv boost_hv_b vcm midpoint_ref" in release
-    servo = decks.servo(2.8, 1.8, 0.22)
-    assert "Vg1 g1_hold 0 1.91" in servo
-    assert "Vboost_hv boost_hv 0 3.3" in servo
-
-
 def test_loop_capacitors_are_read_from_the_servo():
     lines = bench.mim_lines(cells_text(), "servo_ota", {"g1", "g2"})
     units = {words[0].lower(): int(words[-1].split("=")[1]) for words in lines}
     assert units["xcdiff1"] + units["xcdiff2"] == 55
     with pytest.raises(BenchError):
         bench.mim_lines(cells_text(), "servo_ota", {"nokit"})
+
+
+def test_wire_loads_come_from_the_channel_top():
+    with open(bench.TOP) as handle:
+        values = bench.wire_values(handle.read())
+    assert values["x"] == "60f" and values["inp"] == "150f"
+    with pytest.raises(BenchError):
+        bench.wire_values(".subckt hoist_channel a b\nCwire_x x vss\n.ends\n")
+    with pytest.raises(BenchError):
+        bench.wire_values(".subckt hoist_channel a b\n.ends\n")
+
+
+def test_values_include_sets_each_number_for_the_circuit_and_the_control_block():
+    text = bench.values_text("corner.spice", "cells.spice", {"x": "60f"}, {"t_release": 2.27e-6})
+    lines = text.splitlines()
+    assert ".include corner.spice" in lines and ".include cells.spice" in lines
+    assert ".param cwire_x = 60f" in lines
+    assert ".param t_release = 2.27e-06" in lines and ".csparam t_release = 2.27e-06" in lines
+
+
+def test_every_deck_reads_the_values_include_and_writes_its_data():
+    for deck in ("front", "second", "servo", "caps", "release", "hold", "short"):
+        with open(os.path.join(bench.DECKS, f"{deck}.sp")) as handle:
+            lines = handle.read().splitlines()
+        assert lines[0].startswith("Hoist model bench: ")
+        assert ".include values.spice" in lines
+        assert any(line.startswith("wrdata ") for line in lines)
+        assert lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("name, status, found", [
+    ("model_fallback.log", 0, "transient"),
+    ("model_error.log", 0, "no such vector"),
+    ("model_clean.log", 1, "exited with 1"),
+])
+def test_deck_failure_names_the_cause(name, status, found):
+    with open(case(name)) as handle:
+        assert found in bench.deck_failure(status, handle.read())
+
+
+def test_deck_failure_passes_a_clean_run():
+    with open(case("model_clean.log")) as handle:
+        assert bench.deck_failure(0, handle.read()) is None
+
+
+def test_a_run_that_fell_back_fails_and_names_its_deck(monkeypatch, tmp_path):
+    with open(case("model_fallback.log")) as handle:
+        log = handle.read()
+    monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: subprocess_result(0, log))
+    with pytest.raises(BenchError, match=r"release\.sp \(release_short\).*transient"):
+        bench.run(str(tmp_path), "release_short", "release", "* values\n")
+    assert (tmp_path / "release_short" / "release_short.log").read_text() == log
+
+
+def subprocess_result(status, log):
+    return type("Result", (), {"returncode": status, "stdout": log, "stderr": ""})()
 
 
 def test_bench_needs_its_environment(monkeypatch, capsys):
@@ -389,6 +604,19 @@ def test_bench_needs_its_environment(monkeypatch, capsys):
 def test_percent_error():
     assert bench.percent_error(2.2e-6, 2.0e-6) == pytest.approx(10.0)
     assert bench.percent_error(1.8e-6, 2.0e-6) == pytest.approx(10.0)
+    assert bench.percent_error(-0.9e-3, -1.0e-3) == pytest.approx(10.0)
+    # a kick of the wrong sign is a large error, however close its size
+    assert bench.percent_error(1.0e-3, -1.0e-3) == pytest.approx(200.0)
+    with pytest.raises(BenchError):
+        bench.percent_error(1e-3, 0.0)
+
+
+def test_sequencer_timing():
+    t = bench.timing(bench.HOLD_CYCLES)
+    assert t.t_enable - t.t_request == pytest.approx(70e-9)
+    assert t.t_release - t.t_enable == pytest.approx(bench.HOLD_CYCLES * 20e-9)
+    assert bench.timing(54).t_release == pytest.approx(0.27e-6 + 1.08e-6)
+    assert bench.SHORT_HOLD_CYCLES < bench.HOLD_CYCLES
 
 
 def test_noise_table_refers_each_device_to_the_input(monkeypatch):
@@ -406,19 +634,6 @@ def test_noise_table_fails_on_bad_input(monkeypatch, name):
     monkeypatch.setattr(bench, "NOISE_SWEEP", (1e6, 1e7, 1))
     with pytest.raises(BenchError):
         bench.noise_table(case(name), {}, lambda device, roles: device)
-
-
-def test_release_figures_accept_a_return_to_a_new_level(tmp_path):
-    # the common mode settles 1 mV off its boost value, with 15 us, over a 44.75 us run
-    path = tmp_path / "release.dat"
-    release_record(path, step=-8e-3, tau_cm=15e-6)
-    time = np.loadtxt(path, skiprows=1)
-    time[:, 1] = np.where(time[:, 0] >= 2.25e-6, time[:, 1] + 1e-3 * (1 - np.exp(-(time[:, 0] - 2.25e-6) / 0.1e-6)),
-                          time[:, 1])
-    np.savetxt(path, time, header="time gate_cm element", comments=" ")
-    _, (_, deviation), peak = bench.release_figures(str(path))
-    assert deviation[-1] == pytest.approx(1e-3 - 8e-3 * math.exp(-44.75 / 15), rel=0.05)
-    assert peak < -6e-3
 
 
 def test_return_time_constant_of_a_known_decay():
