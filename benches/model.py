@@ -27,9 +27,9 @@ CLOCK_PERIOD = 20e-9
 T_REQUEST = 0.2e-6
 T_ENABLE = 0.27e-6
 HOLD_CYCLES = 100
-# The channel's wake run releases at 60% of the model's fewest hold cycles at the worst
-# corner (90, slow_hot), before the boosted settling ends, so that both wake times are set
-# by the release error and the read mode.
+# The channel's wake run releases at about 60% of the model's fewest hold cycles at the
+# worst corner (86, slow_cold), before the boosted settling ends, so that both wake times
+# are set by the release error and the read mode.
 SHORT_HOLD_CYCLES = 54
 WINDOW = 5e-3
 EDGE = 200e-12
@@ -365,7 +365,9 @@ def block_parameters(runs):
     default = timing(HOLD_CYCLES)
     folder = runs.release("release", HOLD_CYCLES, default.t_release + RELEASE_SPAN)
     record = read_release(os.path.join(folder, "release.dat"))
-    t_start, cm_peak = release_figures(record, default)
+    cm_peak = release_figures(record, default)
+    slew_rate = i_tail_boost / (2 * hoist_model.loop_capacitance(c_diff, c_cm))
+    t_start = slew_start(record, default, op["v_gate"], slew_rate)
 
     parameters = Parameters(
         gms=gms, r_l=r_l, f_in=f_in, c_x=c_x_front + c_second + c_servo, front_sign=front_sign,
@@ -402,25 +404,37 @@ def read_release(path):
         raise BenchError(str(error)) from error
 
 
-def release_figures(record, t):
-    """Bias start and the largest move of the gates' common mode after the release, from the release run."""
-    time, gate_cm = record["time"], record["gate_cm"]
+def slew_start(record, t, v_gate, rate):
+    """Start of slewing after the enable: the gates' difference through half its equilibrium, less half the swing at the slew rate.
 
+    The gates' difference starts to move before their common mode is fully up, so a start
+    taken from the common mode put the model's slewing about 0.1 us late.
+    """
+    time, gate_diff = record["time"], record["gate_diff"]
+    level = v_gate / 2
+    boost = time[1:] < t.t_release
+    above = gate_diff * math.copysign(1.0, v_gate) >= abs(level)
+    through = np.nonzero(boost & ~above[:-1] & above[1:])[0]
+    if len(through) == 0:
+        raise BenchError("the gates' difference never slews through half its equilibrium in boost")
+    index = through[-1]
+    t_half = time[index] + (level - gate_diff[index]) * (time[index + 1] - time[index]) / (gate_diff[index + 1] - gate_diff[index])
+    start = t_half - abs(level) / rate - t.t_enable
+    if start < 0:
+        raise BenchError(f"the gates slew through half their equilibrium {(t_half - t.t_enable) * 1e6:.3g} us after "
+                         "the enable, sooner than the slew rate allows")
+    return start
+
+
+def release_figures(record, t):
+    """Largest move of the gates' common mode after the release, from the release run."""
+    time, gate_cm = record["time"], record["gate_cm"]
     before = (time > t.t_release - 50e-9) & (time < t.t_release)
     if not np.any(before):
         raise BenchError("the release run has no samples just before the release")
     settled = float(np.mean(gate_cm[before]))
     if settled <= 0:
         raise BenchError(f"the gate common mode sits at {settled:.3g} V before the release")
-
-    # last rise through 90% of the settled common mode before the release
-    level = 0.9 * settled
-    boost = time < t.t_release
-    rising = np.nonzero(boost[1:] & (gate_cm[:-1] < level) & (gate_cm[1:] >= level))[0]
-    if len(rising) == 0:
-        raise BenchError("the gate common mode never comes up in boost")
-    index = rising[-1]
-    t_up = time[index] + (level - gate_cm[index]) * (time[index + 1] - time[index]) / (gate_cm[index + 1] - gate_cm[index])
 
     # The common mode may settle a little off its boost value, because the CMFB's equilibrium
     # differs between the modes, so the run is judged by whether it spans two time constants
@@ -433,30 +447,33 @@ def release_figures(record, t):
     if tau > tail_time[-1] / 2:
         raise BenchError(f"the gate common mode returns with {tau * 1e6:.3g} us after its peak, too slow for the "
                          f"{tail_time[-1] * 1e6:.3g} us that the release run has left")
-    return t_up - t.t_enable, float(deviation[peak_index])
+    return float(deviation[peak_index])
 
 
 def from_release(record, t_release):
-    """The record's columns from the release on, times from the release, with a sample at the release itself."""
+    """The record's columns with times from the release, and a sample at the release itself."""
     time = record["time"]
     if not time[0] < t_release < time[-1]:
         raise BenchError(f"the release run does not span its release at {t_release * 1e6:.4g} us")
-    after = time > t_release
-    moved = {"time": np.concatenate([[0.0], time[after] - t_release])}
+    index = int(np.searchsorted(time, t_release))
+    moved = {"time": np.concatenate([time[:index] - t_release, [0.0], time[index:] - t_release])}
     for name, values in record.items():
         if name != "time":
-            moved[name] = np.concatenate([[np.interp(t_release, time, values)], values[after]])
+            moved[name] = np.concatenate([values[:index], [np.interp(t_release, time, values)], values[index:]])
+    if index < len(time) and time[index] == t_release:
+        moved = {name: np.delete(values, index + 1) for name, values in moved.items()}
     return moved
 
 
-def glide_share(time, current, boost_current):
-    """The servo's current as a share of its step from boost to read: 1 in boost, 0 at the end of the run."""
+def glide_share(time, current):
+    """The servo's current as a share of its step from boost to read: 1 before the release, 0 at the end of the run."""
+    boost_current = float(np.mean(current[(time > -50e-9) & (time < 0)]))
     read_current = float(np.mean(current[time > 0.95 * time[-1]]))
     step = boost_current - read_current
     if step <= 0:
         raise BenchError(f"the servo draws {boost_current * 1e6:.3g} uA in boost and {read_current * 1e6:.3g} uA "
                          "at the end of the release run, so it never glides down")
-    return np.clip((current - read_current) / step, 0.0, 1.0)
+    return np.where(time < 0, 1.0, np.clip((current - read_current) / step, 0.0, 1.0))
 
 
 def kick_charge(time, gate_diff, xy, share, p, span=KICK_SPAN):
@@ -464,43 +481,48 @@ def kick_charge(time, gate_diff, xy, share, p, span=KICK_SPAN):
 
     The servo's current comes from the model's pair at the record's x - y, with its current,
     g0 and offset gliding by the share, so what is left is the boost switches' charge and
-    whatever the glide puts on the gates apart from the pair. Held after span.
+    whatever the glide puts on the gates apart from the pair. Zero before the release and
+    held after span.
     """
     c_loop = hoist_model.loop_capacitance(p.c_diff, p.c_cm)
     current = p.i_tail_read + (p.i_tail_boost - p.i_tail_read) * share
     g0 = p.g0_read + (p.g0_boost - p.g0_read) * share
     offset = p.offset_read + (p.offset_boost - p.offset_read) * share
     output = hoist_model.ota_current(xy - offset, current, g0)
-    steps = np.diff(time) * (output[1:] + output[:-1]) / 2
+    after = time >= 0
+    if np.count_nonzero(after) < 2 or time[after][0] != 0:
+        raise BenchError("the kick needs samples from the release on")
+    steps = np.diff(time[after]) * (output[after][1:] + output[after][:-1]) / 2
     pushed = np.concatenate([[0.0], np.cumsum(steps)])
-    charge = c_loop * (gate_diff - gate_diff[0]) + p.front_sign * pushed / 2
-    inside = time <= span
-    return np.where(inside, charge, charge[inside][-1])
+    charge = c_loop * (gate_diff[after] - gate_diff[after][0]) + p.front_sign * pushed / 2
+    inside = time[after] <= span
+    charge = np.where(inside, charge, charge[inside][-1])
+    return np.concatenate([np.zeros(np.count_nonzero(~after)), charge])
 
 
 def release_moves(record, p, t_release, glide=None, kick=None):
-    """The model's Release from a release run: drive, glide and kick.
+    """The model's Release from a release run: drive, glide and kick from the enable on.
 
     glide and kick come from another run's Release when given, on their own times.
     """
-    time = record["time"]
-    before = (time > t_release - 50e-9) & (time < t_release)
-    if not np.any(before):
-        raise BenchError("the release run has no samples just before the release")
     moved = from_release(record, t_release)
+    start = moved["time"] >= T_ENABLE - t_release
+    moved = {name: values[start] for name, values in moved.items()}
+    time = moved["time"]
+    if np.count_nonzero((time > -50e-9) & (time < 0)) == 0:
+        raise BenchError("the release run has no samples just before the release")
     gate_gain = p.front_sign * hoist_model.a1(p.gms, p.r_l, p.r_mr, p.r_flex)
     drive = moved["xy"] - gate_gain * (moved["gate_diff"] - p.v_gate)
-    drive_before = float(np.mean(record["xy"][before] - gate_gain * (record["gate_diff"][before] - p.v_gate)))
     if glide is None:
-        share = glide_share(moved["time"], moved["servo_current"], float(np.mean(record["servo_current"][before])))
+        share = glide_share(time, moved["servo_current"])
     else:
-        share = np.interp(moved["time"], glide.time, glide.glide, right=glide.glide[-1])
+        share = np.where(time < 0, 1.0, np.interp(time, glide.time, glide.glide))
     if kick is None:
-        charge = kick_charge(moved["time"], moved["gate_diff"], moved["xy"], share, p)
+        charge = kick_charge(time, moved["gate_diff"], moved["xy"], share, p)
     else:
-        charge = np.interp(moved["time"], kick.time, kick.kick, right=kick.kick[-1])
+        charge = np.where(time < 0, 0.0, np.interp(time, kick.time, kick.kick))
     try:
-        return Release(moved["time"], drive, share, charge, drive_before)
+        return Release(time, drive, share, charge)
     except ModelError as error:
         raise BenchError(f"the release run gives no usable release: {error}") from error
 
@@ -591,7 +613,6 @@ def main():
         release_short = release_moves(read_release(os.path.join(short_folder, "release.dat")), parameters,
                                       short.t_release, glide=release, kick=release)
         predicted = hoist_model.wake(parameters, default, release, quiet=T_TONE - default.t_release)
-        predicted_short = hoist_model.wake(parameters, short, release_short, quiet=T_TONE - short.t_release)
         hold = hoist_model.minimum_hold(parameters, default, release, period=CLOCK_PERIOD)
         low, high = hoist_model.band_edges(parameters)
         gain = hoist_model.gain_db(10e6, parameters)
@@ -642,6 +663,14 @@ def main():
     for name, power in sorted(noise_10meg.items(), key=lambda item: -item[1]):
         print(f"  {name:24s} {math.sqrt(power) * 1e9:7.3f} nV/rtHz  {100 * power / total_10meg:6.2f} %")
 
+    # A short-hold wake past the end of the quiet window has no value, as on the transistors,
+    # and the channel still runs so that both sides are printed.
+    try:
+        predicted_short = hoist_model.wake(parameters, short, release_short, quiet=T_TONE - short.t_release)
+        short_reason = None
+    except ModelError as error:
+        predicted_short, short_reason = None, str(error)
+
     values = {"t_request": T_REQUEST, "t_enable": T_ENABLE}
     try:
         hold_folder = runs.run("hold", "hold", dict(values, t_release=default.t_release, t_stop=T_HOLD_END))
@@ -672,12 +701,16 @@ def main():
     else:
         print(f"t_settle_spice_us = {settle_spice * 1e6:.4g}")
         print(f"settle_error_pct = {percent_error(predicted.t_settle, settle_spice):.4g}")
-    print(f"release_error_short_model_mv = {predicted_short.release_error * 1e3:.4g}")
-    print(f"t_wake_model_us = {predicted_short.t_wake * 1e6:.4g}")
+    if predicted_short is None:
+        print(f"t_wake_model_us has no value: {short_reason}")
+    else:
+        print(f"gate_error_short_model_mv = {predicted_short.gate_error * 1e3:.4g}")
+        print(f"t_wake_model_us = {predicted_short.t_wake * 1e6:.4g}")
     if wake_spice is None:
         print(f"t_wake_spice_us has no value: {wake_reason}")
     else:
         print(f"t_wake_spice_us = {wake_spice * 1e6:.4g}")
+    if predicted_short is not None and wake_spice is not None:
         print(f"wake_error_pct = {percent_error(predicted_short.t_wake, wake_spice):.4g}")
     return 0
 

@@ -208,30 +208,38 @@ def ota_current(u, i_tail, g0):
 class Release:
     """What a block run shows around one release, as functions of the time from the release.
 
-    drive is the x - y that the front end shows with g1 - g2 at v_gate, so it holds the
-    element bias, the input bias and the gates' common mode. It is taken as held after the
-    end of the record. glide is the servo's current as a share of its boost-to-read step (1 in
-    boost, 0 in read). kick is the charge that the release puts on the loop capacitance
-    beside the servo's own output current, as a rise of g1 - g2 times C.
+    The record starts before the release (negative times) and runs on after it. drive is the
+    x - y that the front end shows with g1 - g2 at v_gate, so it holds the element bias, the
+    input bias and the gates' common mode as they settle. It is taken as held after the end of
+    the record. glide is the servo's current as a share of its boost-to-read step (1 in boost,
+    0 in read). kick is the charge that the release puts on the loop capacitance beside the
+    servo's own output current, as a rise of g1 - g2 times C, and is zero before the release.
     """
 
     time: np.ndarray
     drive: np.ndarray
     glide: np.ndarray
     kick: np.ndarray
-    drive_before: float    # drive just before the release
 
     def __post_init__(self):
         arrays = [np.asarray(values, dtype=float) for values in (self.time, self.drive, self.glide, self.kick)]
         self.time, self.drive, self.glide, self.kick = arrays
         if len(self.time) < 2 or any(len(values) != len(self.time) for values in arrays):
             raise ModelError("a release needs equal, non-trivial time, drive, glide and kick arrays")
-        if not all(np.all(np.isfinite(values)) for values in arrays) or not math.isfinite(self.drive_before):
+        if not all(np.all(np.isfinite(values)) for values in arrays):
             raise ModelError("a release holds nan or inf")
-        if self.time[0] != 0 or np.any(np.diff(self.time) <= 0):
-            raise ModelError("a release's times must rise from the release on")
+        if np.any(np.diff(self.time) <= 0) or not self.time[0] <= 0 < self.time[-1]:
+            raise ModelError("a release's times must rise through the release")
         if np.any(self.glide < 0) or np.any(self.glide > 1):
             raise ModelError("a glide share must lie between 0 and 1")
+
+    def at(self, time):
+        """drive, glide share and kick at the given times from the release"""
+        boost = np.asarray(time) < 0
+        drive = np.interp(time, self.time, self.drive)
+        share = np.where(boost, 1.0, np.interp(time, self.time, self.glide))
+        kick = np.where(boost, 0.0, np.interp(time, self.time, self.kick))
+        return drive, share, kick
 
 
 @dataclasses.dataclass
@@ -241,7 +249,7 @@ class Wake:
     tau_boost: float
     tau_read: float
     gate_error: float     # g1 - g2 short of its boost equilibrium at the release
-    release_step: float   # output error from the read equilibrium at the release, without the kick and drive
+    release_step: float   # output error from the read equilibrium at the release, before the kick
     release_error: float  # signed output error of largest size in the first 200 ns after the release
     t_settle: float       # boost held: request until the output is within the window
     t_wake: float         # request until the output stays within the window after the release
@@ -250,19 +258,21 @@ class Wake:
 RELEASE_SPAN = 200e-9
 
 
-def read_mode_grid(quiet, fine=1e-9, coarse=20e-9, fine_span=2e-6):
-    """Times from the release: fine steps through the glide, coarse ones over the rest of the quiet window."""
-    return np.concatenate([np.arange(0, fine_span, fine), np.arange(fine_span, quiet + coarse / 2, coarse)])
+def loop_grid(start, quiet, fine=1e-9, coarse=20e-9, fine_span=2e-6):
+    """Times from the release: fine steps from start through the glide, coarse ones over the rest of the quiet window."""
+    fine_times = np.concatenate([-np.arange(0, -start, fine)[:0:-1], np.arange(0, fine_span, fine)])
+    return np.concatenate([fine_times, np.arange(fine_times[-1] + coarse, quiet + coarse / 2, coarse)])
 
 
 def wake(p, timing, release, kick=None, quiet=152e-6):
     """Wake-up trajectory: bias start, slewing of C_diff, boosted settling, then the release into read mode.
 
-    Before the release the closed forms below hold. From the release on, the servo is
-    stepped in time with its current and g0 gliding from their boost to their read values,
-    driven by the release's drive and kick, so that a release before the end of slewing
-    slews on at the gliding current. kick is the release whose kick is used, when it comes
-    from another block run than the drive.
+    The bias start and the slewing are closed forms, and so is the boosted settling time with
+    boost held. From the end of slewing, or from the release if it comes first, the servo is
+    stepped in time against the release's drive, with its current, g0 and offset gliding from
+    their boost to their read values after the release and the kick's charge added, so that a
+    release before the end of slewing slews on at the gliding current. kick is the release
+    whose kick is used, when it comes from another block run than the drive.
     """
     a_1 = a1(p.gms, p.r_l, p.r_mr, p.r_flex)
     c_loop = loop_capacitance(p.c_diff, p.c_cm)
@@ -276,38 +286,32 @@ def wake(p, timing, release, kick=None, quiet=152e-6):
     t1 = t0 + slew_time(c_loop, abs(p.v_gate) - error_slew, p.i_tail_boost)
     gate_error = min(abs(p.v_gate), error_slew)
 
-    # exponential settling at the boosted loop bandwidth
+    # Settling at the boosted loop bandwidth. The pair's de/dt = -(I_tail / 2C) tanh(e / e_s) gives
+    # t = tau ln(sinh(e_s / e_s) / sinh(e / e_s)) from the end of slewing, which the stepped loop below follows.
     tau_boost = settling_tau(a_1, p.g0_boost, c_loop)
     limit = timing.window / gain
-    settle = t1 + tau_boost * math.log(gate_error / limit) if gate_error > limit else t1
+    settle = t1 + tau_boost * math.log(math.sinh(1) / math.sinh(limit / error_slew)) if gate_error > limit else t1
     t_settle = settle - timing.t_request
 
-    # gate error at the release
+    # gates at the start of the stepped loop, short of the boost equilibrium against the drive
     if timing.t_release <= t0:
         raise ModelError("boost falls before the gates' common mode is up")
     if timing.t_release < t1:
         gate_error = abs(p.v_gate) - (timing.t_release - t0) * p.i_tail_boost / (2 * c_loop)
-    else:
-        gate_error *= math.exp(-(timing.t_release - t1) / tau_boost)
+    time = loop_grid(min(t1 - timing.t_release, 0.0), quiet)
+    drive, share, _ = release.at(time)
+    _, _, charge = kick.at(time)
+    gate = p.v_gate + (p.offset_boost - drive[0]) / gate_gain - math.copysign(gate_error, p.v_gate)
 
-    # The boosted loop holds x - y at its boost offset against the drive, so the gates start
-    # from there, short of it by the gate error.
-    gate_boost = p.v_gate + (p.offset_boost - release.drive_before) / gate_gain
-    gate = gate_boost - math.copysign(gate_error, p.v_gate)
-    release_step = p.a2 * (gate_gain * (gate - p.v_gate) + release.drive_before - p.offset_read)
-
-    # read mode: the servo glides from its boost to its read current
-    time = read_mode_grid(quiet)
-    drive = np.interp(time, release.time, release.drive)
-    share = np.interp(time, release.time, release.glide, right=release.glide[-1])
-    charge = np.interp(time, kick.time, kick.kick, right=kick.kick[-1])
     current = p.i_tail_read + (p.i_tail_boost - p.i_tail_read) * share
     g0 = p.g0_read + (p.g0_boost - p.g0_read) * share
     offset = p.offset_read + (p.offset_boost - p.offset_read) * share
-
     xy = np.empty_like(time)
     xy[0] = gate_gain * (gate - p.v_gate) + drive[0]
+    released = int(np.searchsorted(time, 0.0))
     for k in range(len(time) - 1):
+        if k == released:
+            gate_error = abs(gate - p.v_gate - (p.offset_boost - drive[k]) / gate_gain)
         h = time[k + 1] - time[k]
         u = xy[k] - offset[k]
         slope = g0[k] / np.cosh(g0[k] * u / current[k]) ** 2
@@ -317,6 +321,8 @@ def wake(p, timing, release, kick=None, quiet=152e-6):
         xy[k + 1] = gate_gain * (gate - p.v_gate) + drive[k + 1]
 
     error = low_pass(time, p.a2 * (xy - p.offset_read), 1 / (2 * math.pi * p.f_out))
+    release_step = float(error[released])
+    time, error = time[released:], error[released:]
     early = time <= RELEASE_SPAN
     release_error = float(error[early][np.argmax(np.abs(error[early]))])
 
