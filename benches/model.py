@@ -647,7 +647,6 @@ def main():
     print(f"slew_us = {(predicted.t_slew_end - predicted.t_slew_start) * 1e6:.4g}")
     print(f"kick_fc = {release.kick[-1] * 1e15:.4g}")
     print(f"kick_gate_uv = {release.kick[-1] / hoist_model.loop_capacitance(p.c_diff, p.c_cm) * 1e6:.4g}")
-    print(f"release_step_model_mv = {predicted.release_step * 1e3:.4g}")
     if hold is None:
         print("min_hold_cycles has no value: the output leaves the window even after 255 cycles")
     else:
@@ -679,6 +678,8 @@ def main():
         settle_spice, settle_reason = settle_time(held["time"], held["out"], held["wake"], held["boost"],
                                                   op["out_boost"], WINDOW)
         release_spice = release_error(held["time"], held["out"], held["boost"], op["out_read"])
+        _, t_fall = boost_edges(held["time"], held["boost"])
+        start_spice = float(np.interp(t_fall, held["time"], held["out"])) - op["out_read"]
 
         short_folder = runs.run("short", "short", dict(values, t_release=short.t_release, t_tone=T_TONE,
                                                        t_stop=T_WAKE_END))
@@ -692,6 +693,8 @@ def main():
         return 1
 
     print(f"release_step_spice_mv = {(op['out_boost'] - op['out_read']) * 1e3:.4g}")
+    print(f"error_at_release_model_mv = {predicted.error_at_release * 1e3:.4g}")
+    print(f"error_at_release_spice_mv = {start_spice * 1e3:.4g}")
     print(f"release_error_model_mv = {predicted.release_error * 1e3:.4g}")
     print(f"release_error_spice_mv = {release_spice * 1e3:.4g}")
     print(f"release_kick_error_pct = {kick_pct:.4g}")

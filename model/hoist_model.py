@@ -249,7 +249,7 @@ class Wake:
     tau_boost: float
     tau_read: float
     gate_error: float     # g1 - g2 short of its boost equilibrium at the release
-    release_step: float   # output error from the read equilibrium at the release, before the kick
+    error_at_release: float  # output error from the read equilibrium at the release, before the kick
     release_error: float  # signed output error of largest size in the first 200 ns after the release
     t_settle: float       # boost held: request until the output is within the window
     t_wake: float         # request until the output stays within the window after the release
@@ -321,7 +321,7 @@ def wake(p, timing, release, kick=None, quiet=152e-6):
         xy[k + 1] = gate_gain * (gate - p.v_gate) + drive[k + 1]
 
     error = low_pass(time, p.a2 * (xy - p.offset_read), 1 / (2 * math.pi * p.f_out))
-    release_step = float(error[released])
+    error_at_release = float(error[released])
     time, error = time[released:], error[released:]
     early = time <= RELEASE_SPAN
     release_error = float(error[early][np.argmax(np.abs(error[early]))])
@@ -337,7 +337,7 @@ def wake(p, timing, release, kick=None, quiet=152e-6):
         t_exit = time[index] + (e0 - timing.window) * (time[index + 1] - time[index]) / (e0 - e1)
         t_wake = timing.t_release + t_exit - timing.t_request
 
-    return Wake(t0, t1, tau_boost, settling_tau(a_1, p.g0_read, c_loop), gate_error, release_step,
+    return Wake(t0, t1, tau_boost, settling_tau(a_1, p.g0_read, c_loop), gate_error, error_at_release,
                 release_error, t_settle, t_wake)
 
 

@@ -161,7 +161,7 @@ def test_release_step_decays_with_the_read_loop():
     # 2 mV of servo offset shift times A2 = 5 is a 10 mV step, out after tau_read ln 2
     for sign in (1, -1):
         result = hm.wake(parameters(offset_boost=sign * 2e-3), TIMING, QUIET)
-        assert result.release_step == pytest.approx(sign * 10e-3, rel=1e-3)
+        assert result.error_at_release == pytest.approx(sign * 10e-3, rel=1e-3)
         assert result.release_error == pytest.approx(sign * 10e-3, rel=1e-3)
         # the pair's tanh slows the read loop by about 0.1% at 2 mV
         assert result.t_wake == pytest.approx(2.05e-6 + TAU_READ * math.log(2), rel=2e-3)
@@ -201,7 +201,7 @@ def test_drive_moving_before_the_release_leaves_the_boosted_loop_behind():
         ramp = release(drive=lambda time: slope * np.minimum(time, 0.0))
         result = hm.wake(parameters(), TIMING, ramp)
         # backward steps of 1 ns lag a little more than tau
-        assert result.release_step == pytest.approx(5 * slope * tau, rel=0.05)
+        assert result.error_at_release == pytest.approx(5 * slope * tau, rel=0.05)
 
 
 def test_release_during_slewing_slews_on_at_the_read_current():
