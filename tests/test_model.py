@@ -498,13 +498,25 @@ def test_glide_share_of_a_known_fall():
 
 
 def test_kick_charge_of_a_gate_step():
-    # g1 - g2 falls 20 uV with the servo's input at its offset: -2 fC on 100 pF, held after 1 us
+    # g1 - g2 moves 20 uV with the servo's input at its offset: 2 fC on 100 pF, held after 1 us
     p = parameters()
     time = np.linspace(0, 3e-6, 3001)
-    gate_diff = 0.25 - 20e-6 * (time > 10e-9)
+    for step in (-20e-6, 20e-6, 40e-6):
+        gate_diff = 0.25 + step * (time > 10e-9) + step * (time > 2e-6)
+        charge = bench.kick_charge(time, gate_diff, 0 * time, 0 * time, p)
+        assert charge[500] == pytest.approx(step * 100e-12, rel=1e-9)
+        assert charge[-1] == charge[500]
+
+
+def test_kick_charge_is_zero_before_the_release():
+    p = parameters()
+    time = np.concatenate([np.linspace(-1e-6, 0, 1001)[:-1], np.linspace(0, 2e-6, 2001)])
+    gate_diff = 0.25 + 20e-6 * (time > 10e-9) - 50e-6 * (time < -0.5e-6)
     charge = bench.kick_charge(time, gate_diff, 0 * time, 0 * time, p)
-    assert charge[500] == pytest.approx(-2e-15, rel=1e-9)
-    assert charge[-1] == pytest.approx(-2e-15, rel=1e-9)
+    assert np.all(charge[time < 0] == 0)
+    assert charge[-1] == pytest.approx(2e-15, rel=1e-9)
+    with pytest.raises(BenchError):
+        bench.kick_charge(time[time < 0], gate_diff[time < 0], 0 * time[time < 0], 0 * time[time < 0], p)
 
 
 def test_kick_charge_takes_out_the_servo_current():
@@ -535,6 +547,16 @@ def test_release_moves_take_the_gate_difference_out_of_x_minus_y():
     assert release.glide[release.time == 0][0] == pytest.approx(1, rel=1e-3)
     shifted = bench.release_moves(columns, p, 2.27e-6, glide=release, kick=release)
     assert shifted.kick[-1] == release.kick[-1]
+
+
+def test_from_release_puts_a_sample_on_the_release():
+    columns = release_columns()
+    moved = bench.from_release(columns, 2.2701e-6)
+    at_release = np.nonzero(moved["time"] == 0)[0]
+    assert len(at_release) == 1
+    assert len(moved["time"]) == len(columns["time"]) + 1
+    assert np.all(np.diff(moved["time"]) > 0)
+    assert moved["servo_current"][at_release[0]] == pytest.approx(610e-6, rel=1e-3)
 
 
 def test_release_moves_fail_on_a_run_that_misses_the_release():
