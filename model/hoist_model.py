@@ -264,21 +264,19 @@ def loop_grid(start, quiet, fine=1e-9, coarse=20e-9, fine_span=2e-6):
     return np.concatenate([fine_times, np.arange(fine_times[-1] + coarse, quiet + coarse / 2, coarse)])
 
 
-def wake(p, timing, release, kick=None, quiet=152e-6):
+def wake(p, timing, release, quiet=152e-6):
     """Wake-up trajectory: bias start, slewing of C_diff, boosted settling, then the release into read mode.
 
     The bias start and the slewing are closed forms, and so is the boosted settling time with
     boost held. From the end of slewing, or from the release if it comes first, the servo is
     stepped in time against the release's drive, with its current, g0 and offset gliding from
     their boost to their read values after the release and the kick's charge added, so that a
-    release before the end of slewing slews on at the gliding current. kick is the release
-    whose kick is used, when it comes from another block run than the drive.
+    release before the end of slewing slews on at the gliding current.
     """
     a_1 = a1(p.gms, p.r_l, p.r_mr, p.r_flex)
     c_loop = loop_capacitance(p.c_diff, p.c_cm)
     gain = a_1 * abs(p.a2)
     gate_gain = p.front_sign * a_1
-    kick = kick or release
 
     # bias start, then slewing until the pair leaves full steering
     t0 = timing.t_enable + p.t_start
@@ -287,7 +285,7 @@ def wake(p, timing, release, kick=None, quiet=152e-6):
     gate_error = min(abs(p.v_gate), error_slew)
 
     # Settling at the boosted loop bandwidth. The pair's de/dt = -(I_tail / 2C) tanh(e / e_s) gives
-    # t = tau ln(sinh(e_s / e_s) / sinh(e / e_s)) from the end of slewing, which the stepped loop below follows.
+    # t = tau ln(sinh(1) / sinh(e / e_s)) from the end of slewing, as the stepped loop below follows it.
     tau_boost = settling_tau(a_1, p.g0_boost, c_loop)
     limit = timing.window / gain
     settle = t1 + tau_boost * math.log(math.sinh(1) / math.sinh(limit / error_slew)) if gate_error > limit else t1
@@ -299,8 +297,7 @@ def wake(p, timing, release, kick=None, quiet=152e-6):
     if timing.t_release < t1:
         gate_error = abs(p.v_gate) - (timing.t_release - t0) * p.i_tail_boost / (2 * c_loop)
     time = loop_grid(min(t1 - timing.t_release, 0.0), quiet)
-    drive, share, _ = release.at(time)
-    _, _, charge = kick.at(time)
+    drive, share, charge = release.at(time)
     gate = p.v_gate + (p.offset_boost - drive[0]) / gate_gain - math.copysign(gate_error, p.v_gate)
 
     current = p.i_tail_read + (p.i_tail_boost - p.i_tail_read) * share
