@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import hoist_model  # noqa: E402
 from hoist_model import ModelError, Parameters, Release, Timing  # noqa: E402
-from measure import MeasureError, boost_edges, crossing, read_columns, wake_time  # noqa: E402
+from measure import CLOCK_PERIOD, HOLD_CYCLES, MeasureError, boost_edges, crossing, read_columns, wake_time  # noqa: E402
 from noise_post import NoiseSummaryError, contributions, read_summary  # noqa: E402
 from stab import logical_lines  # noqa: E402
 
@@ -22,15 +22,16 @@ TOP = os.path.join(ROOT, "netlist", "hoist_channel.spice")
 DECKS = os.path.join(ROOT, "benches", "model")
 
 # Sequencer timing. en and boost rise at the clock edge after the wake and direction
-# synchronisers, three cycles after the request, and boost falls hold cycles later.
-CLOCK_PERIOD = 20e-9
+# synchronisers, three cycles after the request, and boost falls hold cycles later
+# (the default hold, HOLD_CYCLES, is the benches' own).
 T_REQUEST = 0.2e-6
 T_ENABLE = 0.27e-6
-HOLD_CYCLES = 100
-# The channel's wake run releases at about 60% of the model's fewest hold cycles at the
-# worst corner (86, slow_cold), before the boosted settling ends, so that both wake times
-# are set by the release error and the read mode.
-SHORT_HOLD_CYCLES = 54
+# The channel's wake run releases before the boosted settling ends at every corner, so
+# that both wake times are set by the release error and the read mode. The fewest hold
+# cycles of the model are 68 (fast_hot) to 86 (slow_cold). With 54 cycles (63% of 86)
+# slow_cold was still 10.3 mV off on the transistors and 10.5 mV in the model at the
+# end of the quiet window, so the run takes 60 cycles (70%).
+SHORT_HOLD_CYCLES = 60
 WINDOW = 5e-3
 EDGE = 200e-12
 

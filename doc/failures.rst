@@ -564,3 +564,34 @@ Stale direction loaded at the enable (wake bench, tt, extracted, dir = 1)
    runs the netlist from synthesis. A flip-flop gate_seen, low on the first
    gated edge, now holds dir_valid down there, which the RTL bench shows
    gives the same outputs at every edge.
+
+Model slewing started late (model bench, fast_hot and tt, extracted)
+   The model took the start of the slewing from the gates' common mode reaching
+   90% in the release run, which put it 80 to 120 ns late. At the short hold the
+   model's wake came out 44% off at fast_hot, and its boosted settling 6% late at
+   tt. The slewing is now timed from g1 - g2 passing half of V_gate at I_tail / 2C.
+
+Single-exponential residual at the release (model bench, slow_hot, extracted)
+   The transistors undershoot by 7.6 mV after the slewing at slow_hot, which
+   leaves -0.64 mV at the default release. A model that let the residual decay as
+   one exponential gave a release error 43% off. The boosted loop is now stepped
+   in time against the release run's drive up to the release (3.2%).
+
+Release kick 20% low with ideal mode lines (model bench, tt, extracted)
+   The model's release run drove en_hv and boost_hv from ideal sources with 200 ps
+   edges, and the output error just after the release came out 20% under the
+   channel's. The release deck now drives the mode lines through the level
+   shifters, as the channel does.
+
+Element current after an early release (model bench, tt, extracted)
+   Released before the boosted settling ends, the element bias settles through
+   its read-mode filters and the element current overshoots by about 2.6%. The
+   undershoot that follows (about -50 mV at the output, 45 us after the release
+   at tt) is what sets the short-hold wake time, not the servo. The model takes it
+   from the block release run at the short hold.
+
+Model operating points that fell back to a transient (model bench, every corner)
+   The first plain block decks left fixture nets they do not use floating (outp,
+   outn and the element loop), and the operating point fell back to ngspice's
+   transient one. The bench now fails such a run, and the decks park those nets
+   through 1 Mohm.

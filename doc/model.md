@@ -8,10 +8,10 @@ The bench drives en and boost as the sequencer does. The wake request rises at 0
 
 | Constant | Value | Used for |
 |---|---|---|
-| HOLD_CYCLES | 100 | the release run, the channel's hold run and the model's minimum hold |
-| SHORT_HOLD_CYCLES | 54 | the short release run and the channel's wake run |
+| HOLD_CYCLES | 100 | the release run, the channel's hold run and the model's minimum hold (the benches' default hold, from benches/measure.py) |
+| SHORT_HOLD_CYCLES | 60 | the short release run and the channel's wake run |
 
-The short hold is about 60% of the model's fewest hold cycles at the worst corner (86 at slow_cold). It is fixed for every corner, so that the row compares the same sequence everywhere. When the hold default changes, both constants are set again from the model's min_hold_cycles.
+The short hold is 70% of the model's fewest hold cycles at the worst corner (86 at slow_cold), and fewer than the fewest at every corner (68 at fast_hot). It is fixed for every corner, so that the row compares the same sequence everywhere. At 54 cycles (63%) slow_cold gave no wake value on either side, because the release came 0.14 us after the gates started to slew and the read-mode servo was left with about 0.17 V of C_diff to slew at 1.2 mV/us. At the end of the quiet window the transistors were still 10.3 mV off and the model 10.5 mV. When the default hold changes, both constants are set again from the model's min_hold_cycles.
 
 ## Equations
 
@@ -92,13 +92,13 @@ The runs below are `signoff sim signoff/hoist.toml model --corner C -j 1`, with 
 
 | Corner | Release error, model, mV | Release error, transistors, mV | release_kick_error_pct | t_wake short, model, us | t_wake short, transistors, us | wake_error_pct | t_settle model, us | t_settle transistors, us | settle_error_pct | min_hold_cycles |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.863 | -0.992 | 12.9 | 112.4 | 112.3 | 0.02 | 1.588 | 1.563 | 1.6 | 77 |
-| slow_cold | -1.183 | -1.069 | 10.7 | no value | no value | no value | 1.772 | 1.867 | 5.1 | 86 |
-| slow_hot | -0.965 | -0.997 | 3.2 | 153.7 | 154.5 | 0.51 | 1.748 | 1.850 | 5.5 | 84 |
-| fast_hot | -1.416 | -1.473 | 3.9 | 49.7 | 51.1 | 2.7 | 1.413 | 1.390 | 1.7 | 68 |
-| fast_cold | -1.669 | -1.853 | 9.9 | 57.9 | 58.4 | 0.90 | 1.453 | 1.439 | 1.0 | 70 |
+| tt | -0.863 | -0.992 | 12.9 | 75.07 | 75.29 | 0.29 | 1.588 | 1.563 | 1.6 | 77 |
+| slow_cold | -1.183 | -1.069 | 10.7 | 150.4 | 150.4 | 0.05 | 1.772 | 1.867 | 5.1 | 86 |
+| slow_hot | -0.965 | -0.997 | 3.2 | 134.0 | 134.1 | 0.10 | 1.748 | 1.850 | 5.5 | 84 |
+| fast_hot | -1.416 | -1.473 | 3.9 | 1.730 | 1.604 | 7.9 | 1.413 | 1.390 | 1.7 | 68 |
+| fast_cold | -1.669 | -1.853 | 9.9 | 18.22 | 19.30 | 5.6 | 1.453 | 1.439 | 1.0 | 70 |
 
-At slow_cold the short hold gives no wake value on either side, so model_wake fails there. The release at 1.35 us comes 0.14 us after the gates start to slew, and the read-mode servo is left with about 0.17 V of C_diff to slew at 1.2 mV/us. At the end of the quiet window the transistors are still 10.3 mV off and the model 10.5 mV. At slow_hot the transistors leave the window 0.3 us before the tone. So on the built channel the short hold is too short for the slow corners, and the quiet window would need to be longer or the release later. Once the bias start and the boost tail of revision 5 are in, the short hold moves to about 0.6 x 35 cycles, and this must be checked again.
+Every corner now has a wake value on both sides. slow_cold leaves the window for the last time 4.4 us before the tone at 155 us, so a short hold much under 60 cycles would again leave it without one. The release and settling columns do not depend on the short hold, and come from the runs at 54 cycles and 60 cycles alike. Once the bias start and the boost tail of revision 5 are in, the fewest hold cycles fall to about 35, and both constants must be set again.
 
 At the short hold the output saturates near 1.9 V for the first microseconds, which the linear model does not show (it reads up to 4.5 V). This does not reach the wake time, because the gates' error, not the output, sets how fast the servo catches up. What sets the wake is an undershoot of the output, about -50 mV some 45 us after the release at tt, and the model reproduces it from the release run's drive. Released early, the element bias settles through its read-mode filters, and the element current overshoots its final value by about 2.6% (tt).
 
@@ -139,6 +139,6 @@ At 10 MHz the model's noise list at tt is led by M1 and M2 (1.01 nV/rtHz), then 
 
 ## Planted fault
 
-`tests/faults/boost_polarity.patch` gives the servo instance boost_hv_b in place of boost_hv and the reverse. The block decks do not see it. On a copy with the patch applied, the model bench at tt printed wake_error_pct = 4545. At the short hold the model gives 112.4 us, while the channel's servo runs at its boost current once boost falls and wakes 2.42 us after the request. release_kick_error_pct is 273 (-0.86 mV in the model against -0.23 mV). The hold run never leaves the 5 mV window of its boost-mode output, because the servo runs at its read current through the hold and the gates never come up, so model_settle has no value.
+`tests/faults/boost_polarity.patch` gives the servo instance boost_hv_b in place of boost_hv and the reverse. The block decks do not see it. On a copy with the patch applied, the model bench at tt with a short hold of 54 cycles printed wake_error_pct = 4545. The model gives 112.4 us there, while the channel's servo runs at its boost current once boost falls and wakes 2.42 us after the request. release_kick_error_pct is 273 (-0.86 mV in the model against -0.23 mV). The hold run never leaves the 5 mV window of its boost-mode output, because the servo runs at its read current through the hold and the gates never come up, so model_settle has no value.
 
 One model bench run took about 130 s on one thread at tt, against about 65 s before: 12 s for the small-signal decks, 32 s each for the two release runs, 24 s for the hold run and 32 s for the short run. The short release run is new, and the release run doubled when it took the level shifters and the channel top's wire loads on every net it has.
