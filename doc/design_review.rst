@@ -235,9 +235,16 @@ reversal and the faster wake-up.
      - Every corner: ``model_wake`` compares two times that both equal the
        hold, and the model has no release kick.
      - medium
-     - Not built yet. It comes with the short-hold model run of the faster
-       wake-up (revision 5).
-     - Pending.
+     - The model takes the release kick (the charge that the boost switches
+       and the glide leave on C_diff and the gates) from a block release run,
+       and the channel's wake run releases after 60 cycles, fewer than the
+       model's fewest hold cycles at every corner, so both wake times are set
+       by the release error and the read mode (0.05 to 7.9% apart). The block
+       decks are plain decks under ``benches/model``, and a run whose
+       operating point fell back to a transient fails.
+     - Rows ``model_wake`` (at the short hold), ``model_release`` (the output
+       error in the first 200 ns after the release, 3.2 to 12.9%) and
+       ``model_settle``; the boost polarity fault.
    * - B5
      - CI on two cores: 75 to 105 minutes estimated, and wake runs came within
        minutes of the 30-minute run limit.
@@ -249,7 +256,9 @@ reversal and the faster wake-up.
        from read-mode nodesets (12 to 35 Newton iterations an op in place of
        about 2,700 with gmin stepping), and the pulsed wake and direction
        change benches pace their steps every 4 ns in place of 2 ns. CI took
-       7,899 and 8,172 s of CPU in two fresh clones, 22 minutes on 8 cores.
+       7,899 and 8,172 s of CPU in two fresh clones, 22 minutes on 8 cores,
+       and 8,788 s (24.5 minutes) with the sequencer's direction input and
+       the model's short-hold runs.
      - The CPU of ``.ci/run`` in a fresh clone, in the README and every
        closing note.
    * - B6
@@ -323,18 +332,27 @@ calculation with the kit's numbers.
      - A 230 uA boost tail on the built devices raises Id/gm in boost to 71 to
        96 mV, and release_step roughly doubles.
      - high
-     - Not built yet: the boost is budgeted by current density when the wake
-       is made faster (revision 5).
-     - Pending.
+     - Tried and not kept: a servo with every branch 2.7 times wider at the
+       same boost density (gm/Id 19.1 per volt at tt, a 231 uA tail at
+       slow_hot) gave release_step 0.97 and 1.01 mV in the worst of 30
+       samples, but with the bias start still slow it did not wake in 1 us
+       at the slow corners, and its common-mode move at the release broke
+       the model's agreement (``doc/attempts/wake_1us.md``).
+     - Pending (``wake_1us``, ``wake_1us_plan``).
    * - P4
      - A dir synchroniser clocked through power-down costs 2.4 uA, and one
        gated with the state loads a stale direction.
      - high
-     - Not built yet: the sequencer's direction input comes with revision 5.
-       Until then the wake and power benches hold dir low, and the direction
-       change bench drives dir and boost from pulses timed as the sequencer
-       will.
-     - Pending.
+     - The dir synchroniser's clock gate opens from the first wake stage,
+       and bias_en rises on the edge after dir has passed both flip-flops. A
+       flip-flop on the gated clock holds that edge against the race with the
+       ungated wake_sync, which loaded a stale direction in the synthesised
+       netlist on transistors. The wake and power benches run the sequencer
+       with its bias_dir driving the channel's dir.
+     - Row ``sequencer_bench`` (dir flipped in every state, at every offset
+       while wake is low, in a hold and repeatedly), the
+       ``dir_change_no_restart`` fault, the wake bench's direction check and
+       ``current_pd`` (2.3 uA at fast_hot).
    * - P5
      - Revisions 4 and 5 add about 1,500 to 1,700 s of CPU against the
        budget.

@@ -515,6 +515,37 @@ Held run that never woke up (model bench, boost polarity fault, tt)
    and the settling measure stopped the bench. A held run with no excursion
    now has no settling value, and the wake comparison still runs.
 
+Model slewing started late (model bench, fast_hot and tt, extracted)
+   The model took the start of the slewing from the gates' common mode reaching
+   90% in the release run, which put it 80 to 120 ns late. At the short hold the
+   model's wake came out 44% off at fast_hot, and its boosted settling 6% late at
+   tt. The slewing is now timed from g1 - g2 passing half of V_gate at I_tail / 2C.
+
+Single-exponential residual at the release (model bench, slow_hot, extracted)
+   The transistors undershoot by 7.6 mV after the slewing at slow_hot, which
+   leaves -0.64 mV at the default release. A model that let the residual decay as
+   one exponential gave a release error 43% off. The boosted loop is now stepped
+   in time against the release run's drive up to the release (3.2%).
+
+Release kick 20% low with ideal mode lines (model bench, tt, extracted)
+   The model's release run drove en_hv and boost_hv from ideal sources with 200 ps
+   edges, and the output error just after the release came out 20% under the
+   channel's. The release deck now drives the mode lines through the level
+   shifters, as the channel does.
+
+Element current after an early release (model bench, tt, extracted)
+   Released before the boosted settling ends, the element bias settles through
+   its read-mode filters and the element current overshoots by about 2.6%. The
+   undershoot that follows (about -50 mV at the output, 45 us after the release
+   at tt) is what sets the short-hold wake time, not the servo. The model takes it
+   from the block release run at the short hold.
+
+Model operating points that fell back to a transient (model bench, every corner)
+   The first plain block decks left fixture nets they do not use floating (outp,
+   outn and the element loop), and the operating point fell back to ngspice's
+   transient one. The bench now fails such a run, and the decks park those nets
+   through 1 Mohm.
+
 Sequencer in the benches
 ------------------------
 
@@ -565,33 +596,50 @@ Stale direction loaded at the enable (wake bench, tt, extracted, dir = 1)
    gated edge, now holds dir_valid down there, which the RTL bench shows
    gives the same outputs at every edge.
 
-Model slewing started late (model bench, fast_hot and tt, extracted)
-   The model took the start of the slewing from the gates' common mode reaching
-   90% in the release run, which put it 80 to 120 ns late. At the short hold the
-   model's wake came out 44% off at fast_hot, and its boosted settling 6% late at
-   tt. The slewing is now timed from g1 - g2 passing half of V_gate at I_tail / 2C.
+Wake-up within 1 us
+-------------------
 
-Single-exponential residual at the release (model bench, slow_hot, extracted)
-   The transistors undershoot by 7.6 mV after the slewing at slow_hot, which
-   leaves -0.64 mV at the default release. A model that let the residual decay as
-   one exponential gave a release error 43% off. The boosted loop is now stepped
-   in time against the release run's drive up to the release (3.2%).
+These come from the attempts at a hold of 40 cycles (doc/attempts/wake_1us.md),
+whose netlists were not kept.
 
-Release kick 20% low with ideal mode lines (model bench, tt, extracted)
-   The model's release run drove en_hv and boost_hv from ideal sources with 200 ps
-   edges, and the output error just after the release came out 20% under the
-   channel's. The release deck now drives the mode lines through the level
-   shifters, as the channel does.
+Gates slow to come up with all the charge compensation on nbias (servo from power-down, slow_hot, extracted)
+   With the servo's branches 2.7 times wider, 13 units of common-mode capacitor
+   a side on nbias put 47 pF on that line, and nbias and the gates took 0.55 us
+   after en to come up. Returning part of the charge through ncas, which swings
+   about 1 V at the release, cut that to 0.37 us.
 
-Element current after an early release (model bench, tt, extracted)
-   Released before the boosted settling ends, the element bias settles through
-   its read-mode filters and the element current overshoots by about 2.6%. The
-   undershoot that follows (about -50 mV at the output, 45 us after the release
-   at tt) is what sets the short-hold wake time, not the servo. The model takes it
-   from the block release run at the short hold.
+Gate capacitors on ncas cost supply rejection (psrr bench, fast_hot, dir = 1, extracted)
+   ncas follows vdd through the PMOS turnaround, and the CMFB pairs add their
+   gate-drain capacitance from vdd onto the gates, so moving units of the gates'
+   capacitors to ncas took supply rejection at 10 MHz to 60.5 dB. A fifth unit
+   a side to vss brought it back to 61.1 dB.
 
-Model operating points that fell back to a transient (model bench, every corner)
-   The first plain block decks left fixture nets they do not use floating (outp,
-   outn and the element loop), and the operating point fell back to ngspice's
-   transient one. The bench now fails such a run, and the decks park those nets
-   through 1 Mohm.
+Stab bench operating point lost with small CMFB pairs (stab bench, tt and slow_cold, extracted)
+   CMFB pairs of 10 or 12 units in the wider servo gave 61.7 dB of supply
+   rejection, but the stab bench's read-mode operating point failed every rung,
+   at tt with 10 units and at slow_cold with 12. At 27 units it converged at
+   every corner.
+
+vcm compensation too small for the wider servo (pulsed wake bench, slow_hot and fast_cold, extracted)
+   With 0.75 pF from vcm to ncas, vcm rose 22 mV after the release and g1 - g2
+   moved 3.4 mV, which put 100 mV on the output at slow_hot. With 0.92 pF the
+   output still bumped to 5.0 mV at fast_cold 0.3 us after the release. 1.1 pF
+   held it to 4.1 mV.
+
+Filtered gates left behind by the start window (bias start bench, slow_hot, extracted)
+   With the start currents on the line side of the element bias filters only,
+   top_p_gate lagged top_bias by about 0.4 V when the window closed. The charge
+   then shared back, top_bias jumped 0.3 V and relaxed over 0.5 us. Start
+   bypasses across the filter resistors, on for the window, closed the lag.
+
+Start bypasses that cost supply rejection (psrr bench, fast_hot, dir = 1, extracted)
+   NMOS and PMOS start bypasses at four times the boost bypass put junction and
+   overlap capacitance to the wrong rail on the filtered gates, and supply
+   rejection at 10 MHz fell from 62.26 to 59.86 dB. PMOS alone on the top lines
+   and NMOS alone on the bottom lines restored it.
+
+Start bypass with its n-well on the line side (element bias, tt, extracted)
+   A top start bypass with its n-well tied to the line forward-biased its drain
+   junction when the unselected source's gates were clamped to vdd. The read-mode
+   element drop fell from 225 to 168 mV and supply rejection to 49.7 dB. The
+   wells stay on vdd.

@@ -1,6 +1,6 @@
 # Hoist
 
-Hoist is a magnetoresistive read preamplifier channel for a multi-track tape drive controller on SKY130. A differential current-sense front end reads a 39 ohm MR element biased at 5.5 mA, with at most 3 nV/rtHz of input noise at 10 MHz and 31 dB of gain into the next stage. The element bias is an H-bridge, so the controller can reverse the head current with the dir pin, and the element's midpoint is held at 0.82 V by a bandgap-ratio reference, as a head shield wants. An OTA servo sets the low corner and holds the gates' common mode. Its transconductance is boosted while the channel wakes from power-down or changes direction, and dropped for reading, with 100 pF of on-chip MIM capacitance setting a low corner near 15 kHz. A wake sequencer in SystemVerilog enables the channel and holds the boost for hold_cycles periods of a 50 MHz clock. With the default of 100 cycles the channel reads 2.05 us after its wake request, or after a dir edge, at every corner. Everything analog is hand-written SPICE on g5v0d10v5 devices, res_high_po resistors, cap_mim_m3_1 capacitors and the kit's parasitic PNPs, simulated in ngspice. The input stage core is drawn in Magic from the kit's device generators and simulated extracted. A Python model of the channel takes its parameters from block runs at each corner. The datasheet, doc/datasheet.md, gives the ports, modes, wake sequence and every figure with the run that made it.
+Hoist is a magnetoresistive read preamplifier channel for a multi-track tape drive controller on SKY130. A differential current-sense front end reads a 39 ohm MR element biased at 5.5 mA, with at most 3 nV/rtHz of input noise at 10 MHz and 31 dB of gain into the next stage. The element bias is an H-bridge, so the controller can reverse the head current with the dir pin, and the element's midpoint is held at 0.82 V by a bandgap-ratio reference, as a head shield wants. An OTA servo sets the low corner and holds the gates' common mode. Its transconductance is boosted while the channel wakes from power-down or changes direction, and dropped for reading, with 100 pF of on-chip MIM capacitance setting a low corner near 15 kHz. A wake sequencer in SystemVerilog enables the channel, sets its bias direction and holds the boost for hold_cycles periods of a 50 MHz clock, at a wake and again at every change of direction. With the default of 100 cycles the channel reads 2.07 us after its wake request, and 2.05 us after a dir edge, at every corner. Everything analog is hand-written SPICE on g5v0d10v5 devices, res_high_po resistors, cap_mim_m3_1 capacitors and the kit's parasitic PNPs, simulated in ngspice. The input stage core is drawn in Magic from the kit's device generators and simulated extracted. A Python model of the channel takes its parameters from block runs at each corner. The datasheet, doc/datasheet.md, gives the ports, modes, wake sequence and every figure with the run that made it.
 
 ## Block diagram
 
@@ -27,8 +27,8 @@ Hoist is a magnetoresistive read preamplifier channel for a multi-track tape dri
 | second_stage | netlist/second_stage.spice | degenerated NMOS pair with poly loads, output injection and a Widlar-biased tail |
 | level_shift | netlist/level_shift.spice | 1.8 V logic to vdd, no static current, placed for en, boost and dir |
 | hoist_channel | netlist/hoist_channel.spice | analog top: `vdd vccd vss iref en boost dir inp inn outp outn` |
-| wake_sequencer | rtl/wake_sequencer.sv | synchroniser, clock-gated state and hold counter on vccd; drives en and boost (dir has no sequencer input yet) |
-| model | model/hoist_model.py | gain, band edges, noise and wake-up from block parameters |
+| wake_sequencer | rtl/wake_sequencer.sv | wake and dir synchronisers, clock-gated state and hold counter on vccd; drives en, boost and dir, and restarts the hold on a change of direction |
+| model | model/hoist_model.py | gain, band edges, noise, wake-up and the release kick from block parameters |
 
 ## Layout
 
@@ -48,12 +48,12 @@ The datasheet holds the full table. In short, from the CI run of `signoff run si
 | gain_10meg (ac), dB | 28 to 34 | 31.63 | 28.996 slow_hot, dir = 1, 33.45 fast_cold |
 | f_high (ac), MHz | at least 50 | 86.34 | 76.34 fast_cold, dir = 1 |
 | f_low (ac), kHz | at most 30 | 15.39 | 24.28 fast_cold |
-| wake (wake, sequencer on transistors), us | at most 3 | 2.051 | 2.051 tt |
+| wake (wake, sequencer on transistors), us | at most 3 | 2.071 | 2.071 at every corner |
 | cmrr_corners (cmrr, 30 samples a corner), dB | at least 40 | 49.38 (worst sample) | 45.89 slow_hot sample 26 |
 | cmrr_reversed (cmrr, dir = 1, 30 samples a corner), dB | at least 40 | 45.67 (worst sample) | 43.18 fast_hot, dir = 1 sample 3 |
 | cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 |  | 47.95 slow_cold at 85 C sample 20 |
-| power_active (power), mW | at most 120 | 57.3 | 57.3 tt |
-| current_pd (power, clocked sequencer and its clock pin), uA | at most 10 |  | 2.314 fast_hot |
+| power_active (power), mW | at most 120 | 57.39 | 57.39 tt |
+| current_pd (power, clocked sequencer and its clock pin), uA | at most 10 |  | 2.315 fast_hot |
 | midpoint (midpoint, both directions), mV | 770 to 870 | 819.3 | 808.3 slow_cold, dir = 0, 832.4 fast_hot, dir = 1 |
 | midpoint_start (midpoint_start), mV | at most 10 | 0.5706 | 1.219 slow_cold |
 | midpoint_stability (midpoint_stab), deg | at least 60 | 84.66 | 69.16 fast_cold |
@@ -63,23 +63,24 @@ The datasheet holds the full table. In short, from the CI run of `signoff run si
 | dir_change_current (dir_change), mA | at least 5 | 5.538 | 5.408 slow_cold, dir = 0 |
 | release_step (release, 30 samples at tt), mV | at most 1.5 | 1.435 (worst sample) | 1.435 tt sample 12 |
 | release_step_reversed (release, dir = 1, 30 samples at tt), mV | at most 1.5 | 1.447 (worst sample) | 1.447 tt, dir = 1 sample 12 |
-| release_error (wake), mV | at most 3.5 | 0.9363 | 1.865 fast_cold |
-| wake_mismatch (wake_pulsed, 10 samples a corner), us | at most 3 | 2.05 (worst sample) | 2.05 tt sample 9 |
-| model_wake (model), % | at most 15 | 0 | 0 tt |
-| model_settle (model), % | at most 15 | 6.268 | 6.922 fast_hot |
+| release_error (wake), mV | at most 3.5 | 0.9296 | 1.887 fast_cold |
+| wake_mismatch (wake_pulsed, 10 samples a corner), us | at most 3 | 2.07 (worst sample) | 2.07 in every sample |
+| model_wake (model, released after 60 cycles), % | at most 15 | 0.2867 | 7.854 fast_hot |
+| model_release (model), % | at most 15 | 12.93 | 12.93 tt |
+| model_settle (model), % | at most 15 | 1.601 | 5.5 slow_hot |
 | servo_stability, cmfb_stability (stab), deg | at least 60 | 82.67 to 86.31 | 79.66 fast_hot |
-| wake_1us (wake), us, stretch | at most 1 | **2.051** | **2.051** tt |
+| wake_1us (wake), us, stretch | at most 1 | **2.071** | **2.071** at every corner |
 | noise_500k (noise), nV/rtHz, stretch | at most 5 | 3.597 | 4.148 fast_hot |
-| sequencer_bench (logic), failures | 0 | 0 | |
-| flow_violations, slack_slow_ns, slack_fast_ns (flow) | 0, at least 0, at least 0 | | 0, 1.089, 0.152 |
+| sequencer_bench (logic), failures | 0 | 0 (968,891 checks) | |
+| flow_violations, slack_slow_ns, slack_fast_ns (flow) | 0, at least 0, at least 0 | | 0, 1.006, 0.145 |
 
-Figures in bold miss their limit. The gain target of 29 to 33 dB, the supply-rejection target of 65 dB and the CMRR target of 45 dB in every sample are missed, and stand in signoff/pending. signoff/hoist.toml ends SIGNOFF PASS, with every row met and all three of its planted faults caught: a swapped servo sense pair (stab bench), a boost polarity slip at the channel top (model bench) and a boost released one cycle late (logic bench). signoff/input_stage.toml ends SIGNOFF OPEN, with zero DRC errors, an LVS match and its miswired-unit fault caught by LVS. Its one row, noise_10meg, is met at every corner but stays open because signoff holds it to layouts of every cell of its bench, and only the core is drawn.
+Figures in bold miss their limit. The gain target of 29 to 33 dB, the supply-rejection target of 65 dB and the CMRR target of 45 dB in every sample are missed, and stand in signoff/pending. signoff/hoist.toml ends SIGNOFF PASS, with every row met and all four of its planted faults caught: a swapped servo sense pair (stab bench), a boost polarity slip at the channel top (model bench), a boost released one cycle late and a change of direction that does not restart the hold (both logic bench). signoff/input_stage.toml ends SIGNOFF OPEN, with zero DRC errors, an LVS match and its miswired-unit fault caught by LVS. Its one row, noise_10meg, is met at every corner but stays open because signoff holds it to layouts of every cell of its bench, and only the core is drawn.
 
 ### The sequencer in the channel benches
 
-`make sequencer` synthesises rtl/wake_sequencer.sv with Yosys onto sky130_fd_sc_hd and writes it as a SPICE subcircuit (tools/yosys_spice.py) into build/sequencer. The wake and power benches run it at transistor level on vccd, with its clock, reset and wake request through 1 kohm and 200 ps edges and hold_cycles tied to 100 at its pins, so en and boost come from real flip-flops and current_pd counts the sequencer with its clock running.
+`make sequencer` synthesises rtl/wake_sequencer.sv with Yosys onto sky130_fd_sc_hd and writes it as a SPICE subcircuit (tools/yosys_spice.py) into build/sequencer. The wake and power benches run it at transistor level on vccd, with its clock, reset, wake request and direction request through 1 kohm and 200 ps edges and hold_cycles tied to 100 at its pins, so en, boost and dir come from real flip-flops and current_pd counts the sequencer with its clock running.
 
-The wake bench stops the clock seven cycles after ready and holds it low for the rest of the run. With the clock running, ngspice takes about 160 Newton iterations every clock period through the sequencer's 764 transistors, and 150 us of quiet window would add about two hours of CPU to each run. Over 10 us of quiet window with the clock running the output moved by at most 6 uV (fast_hot), but the full window and the tone are not simulated with the clock running. Even with the clock stopped a wake run with the sequencer takes about 450 s, so the 50 samples of wake_mismatch run on benches/wake_pulsed.sp, the same deck with en and boost from bench pulses at the sequencer's own edges. The power bench keeps its clock running throughout. Both decks with the sequencer use Gear integration, because with the trapezoidal rule the counter's flip-flops rang from step to step and skipped counts (see doc/failures.rst). doc/sequencer.md and doc/sequencer_spice.md describe the logic bench, the flow and these benches, and doc/model.md the model.
+The wake bench stops the clock six cycles after ready and holds it low for the rest of the run. With the clock running, ngspice takes about 160 Newton iterations every clock period through the sequencer's 841 transistors, and 150 us of quiet window would add about two hours of CPU to each run. Over 10 us of quiet window with the clock running the output moved by at most 6 uV (fast_hot), but the full window and the tone are not simulated with the clock running. Even with the clock stopped a wake run with the sequencer takes about 450 s, so the 50 samples of wake_mismatch run on benches/wake_pulsed.sp, the same deck with en and boost from bench pulses at the sequencer's own edges. The power bench keeps its clock running throughout. Both decks with the sequencer use Gear integration, because with the trapezoidal rule the counter's flip-flops rang from step to step and skipped counts (see doc/failures.rst). doc/sequencer.md and doc/sequencer_spice.md describe the logic bench, the flow and these benches, and doc/model.md the model.
 
 ### Crossed corners
 
@@ -87,7 +88,7 @@ The wake bench stops the clock seven cycles after ready and holds it low for the
 
 ### CI time
 
-.ci/run must stay under 10,000 s of CPU on an idle machine, so that it lands on a 2-core machine within 120 minutes. The last whole run, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 21 min 42 s on 8 cores and 8,172 s of CPU (8,002 s user, 170 s system), and the run before it, of the same benches, 7,899 s. Before the three bench changes below CI took 10,712 and 12,863 s. The small-signal benches (ac, noise, cmrr, psrr) start from benches/nodesets.spice, the read-mode node voltages at slow_cold in both directions, which `make nodesets` writes from the op_seed bench and a test holds to the current netlists. From ngspice's junction start every operating point of the channel fell back to gmin stepping, about 2,700 Newton iterations, because the channel has more than one DC solution and direct Newton fails. From the nodesets the same solution comes in 12 to 35 iterations at every locked corner, where nodesets taken at tt or at a hot corner sent slow_cold back to gmin stepping. The 330 CMRR samples went from 2,587 to 686 s, and CMRR moved by 0.12 dB at most in 24 samples compared. The pulsed wake and direction change benches pace their steps every 4 ns over the wake and every 16 ns over the tone, in place of every 2 ns. That halves their points, and the release error moved by 0.02 mV at most. The wake bench with the sequencer keeps 2 ns while the clock runs, because at fast_hot its counter held boost for 102 cycles with 4 ns (doc/failures.rst), and takes a 100 ns step limit over the quiet window with Gear integration. The fast_hot power run ends after its power-down window, and only the power bench takes device bypass, which moved the wake figures by millivolts. The largest costs are now the five wake runs with the sequencer on transistors (2,065 s), the 50 pulsed wake samples (1,636 s), the power run at tt (439 s) and the 60 release samples (451 s), whose two operating points still step gmin, because a nodeset from read mode does not help the boost-mode op and would move release_step, 0.05 mV from its limit, by the op's own tolerance.
+.ci/run must stay under 10,000 s of CPU on an idle machine, so that it lands on a 2-core machine within 120 minutes. The last whole run, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 24 min 31 s on 8 cores and 8,788 s of CPU (8,609 s user, 179 s system). The two runs before it, without the direction input and the model's short-hold runs, took 8,172 and 7,899 s. Before the three bench changes below CI took 10,712 and 12,863 s. The small-signal benches (ac, noise, cmrr, psrr) start from benches/nodesets.spice, the read-mode node voltages at slow_cold in both directions, which `make nodesets` writes from the op_seed bench and a test holds to the current netlists. From ngspice's junction start every operating point of the channel fell back to gmin stepping, about 2,700 Newton iterations, because the channel has more than one DC solution and direct Newton fails. From the nodesets the same solution comes in 12 to 35 iterations at every locked corner, where nodesets taken at tt or at a hot corner sent slow_cold back to gmin stepping. The 330 CMRR samples went from 2,587 to 686 s, and CMRR moved by 0.12 dB at most in 24 samples compared. The pulsed wake and direction change benches pace their steps every 4 ns over the wake and every 16 ns over the tone, in place of every 2 ns. That halves their points, and the release error moved by 0.02 mV at most. The wake bench with the sequencer keeps 2 ns while the clock runs, because at fast_hot its counter held boost for 102 cycles with 4 ns (doc/failures.rst), and takes a 100 ns step limit over the quiet window with Gear integration. The fast_hot power run ends after its power-down window, and only the power bench takes device bypass, which moved the wake figures by millivolts. The largest costs are now the five wake runs with the sequencer on transistors (2,539 s, against 2,065 s before the direction input), the 50 pulsed wake samples (1,771 s), the power run at tt (568 s), the model bench's five corners (about 710 s, twice what they took before the release kick and the short-hold release run) and the 60 release samples (416 s), whose two operating points still step gmin, because a nodeset from read mode does not help the boost-mode op and would move release_step, 0.05 mV from its limit, by the op's own tolerance.
 
 ## Use
 

@@ -20,23 +20,25 @@ The netlist holds 77 cells and 841 transistors: 18 dfrtp_1, the clock-gate latch
 
 signoff takes the cell from its `[[cell]]` entry in signoff/hoist.toml, whose `schematic` is the built file. It finds every sky130_fd_sc_hd cell under it in the kit's SPICE and simulates them with the corner's device models, as it does for our own cells. benches/sequencer.spice places the sequencer with its clock, reset and pins. The bench clock reaches clk through a sky130_fd_sc_hd__clkbuf_1 powered from vccd, as a clock driver on the chip would, so the charge of the sequencer's clock pins is drawn from vccd and counted in the power-down current. The buffer delays the clock edges by about 0.25 ns. The wake and power decks include the fixture as the other benches do, but drive neither en_drive nor boost_drive, so the fixture's 1 kohm resistors to en and boost carry no current and the sequencer's outputs drive the channel's pins directly.
 
-The figures in the sections below were measured on the netlist before the direction input (70 cells, 764 transistors, 13 dfrtp_1). The wake and power benches have not been run on the new one yet.
+The figures in the sections below were measured on the netlist before the direction input (70 cells, 764 transistors, 13 dfrtp_1), except the timing table and the power-down figures, which come from the CI run of the current one.
 
 ## Timing
 
-The wake request rises at 0.2 us. On the netlist measured here the synchroniser took it at the 0.21 and 0.23 us edges, bias_en and boost rose at the 0.25 us edge, and boost fell 100 cycles later at the 2.25 us edge. With the direction input, bias_en waits one more edge for the dir synchroniser, so both edges come 20 ns later (0.27 and 2.27 us). The wake bench prints the edges at half swing, and its post-processing fails a run whose boost is not held for 100 clock periods within 2 ns.
+The wake request rises at 0.2 us. The wake synchroniser takes it at the 0.21 and 0.23 us edges, the dir synchroniser samples at 0.23 and 0.25 us, bias_en and boost rise at the 0.27 us edge with bias_dir loaded, and boost falls 100 cycles later at the 2.27 us edge. Before the direction input bias_en rose one edge earlier (0.25 and 2.25 us). The wake bench prints the edges at half swing, and its post-processing fails a run whose boost is not held for 100 clock periods within 2 ns, or whose dir leaves its read-mode level after en rises.
 
-| Corner (wake bench, extracted core) | en up, us | boost up, us | boost down, us | t_wake_us | release_error_mv |
+| Corner (wake bench, extracted core, CI run) | en up, us | boost up, us | boost down, us | t_wake_us | release_error_mv |
 |---|---|---|---|---|---|
-| tt | 0.2508 | 0.2506 | 2.2506 | 2.051 | 1.007 |
-| slow_hot | 0.2512 | 0.2509 | 2.2510 | 2.051 | 1.648 |
-| fast_hot | 0.2509 | 0.2506 | 2.2505 | 2.050 | 1.528 |
+| tt | 0.27095 | 0.27103 | 2.2709 | 2.071 | 0.930 |
+| slow_cold | 0.27159 | 0.27171 | 2.2715 | 2.071 | 1.145 |
+| slow_hot | 0.27138 | 0.27149 | 2.2713 | 2.071 | 0.969 |
+| fast_hot | 0.27075 | 0.27083 | 2.2707 | 2.071 | 1.506 |
+| fast_cold | 0.27073 | 0.27081 | 2.2707 | 2.071 | 1.887 |
 
-t_wake is still taken from the wake request, so it is now 2.05 us, the hold of 2.0 us plus the 50 ns of synchroniser.
+t_wake is taken from the wake request, so it is 2.07 us, the hold of 2.0 us plus the 70 ns of the synchronisers. In the first run with the direction input the synthesised netlist raised bias_en one edge early and loaded a stale direction with dir = 1 (doc/failures.rst), which the gate_seen flip-flop mended.
 
 ## Clock stopped after ready
 
-The wake bench stops the clock after 120 pulses, seven cycles after ready, and holds it low from 2.4 us to the end of the run. Every running clock edge switches the synchroniser, the latch and the 11 gated flip-flops, and ngspice needs about 160 Newton iterations for each clock period, each of which loads all of the about 950 transistors of the sequencer and the channel. The cost was measured with copies of the wake deck that end 10 us after the release, once with the clock stopped as in the deck and once with it running to the end (CPU seconds, one thread):
+The wake bench stops the clock after 120 pulses, six cycles after ready, and holds it low from 2.4 us to the end of the run. Every running clock edge switches the synchroniser, the latch and the gated flip-flops (11 before the direction input, 16 now), and ngspice needs about 160 Newton iterations for each clock period, each of which loads all of the about 950 transistors of the sequencer and the channel. The cost was measured with copies of the wake deck that end 10 us after the release, once with the clock stopped as in the deck and once with it running to the end (CPU seconds, one thread):
 
 | Corner and netlist | Clock stopped | Clock running | Per 10 us of clocked quiet window | For 150 us |
 |---|---|---|---|---|
@@ -69,15 +71,15 @@ A bypassed transistor keeps a current that may be off by reltol of its value, up
 
 ## Power-down current
 
-| Corner (power bench, schematic) | i_pd_ua | vccd share, uA | clock buffer and pins, uA | p_active_mw |
+| Corner (power bench, CI run) | i_pd_ua | vccd share, uA | clock buffer and pins, uA | p_active_mw |
 |---|---|---|---|---|
-| fast_hot | 2.313 | 2.240 | 0.73 | not run |
-| tt | 1.883 | 1.882 | 0.82 | 56.44 |
+| fast_hot | 2.315 | 2.234 | 0.73 | not run |
+| tt | 1.881 | 1.876 | 0.82 | 57.39 |
 
-The power bench runs the shared timing 2 us later: the wake request rises at 2.2 us, bias_en and boost at the 2.25 us edge, and boost falls at 4.25 us. Power-down current is the average from 1 to 2 us, 50 clock periods after the reset, and active power the average from 5.5 to 6 us. The vccd current is the sequencer's and its clock buffer's, since the level shifters draw none in either state. At fast_hot it is 2.24 uA against the 5 uA budget, because only the two synchroniser flip-flops, the latch and the gate see the clock while wake is low. The clock buffer column is the rise over the same run without bypass and with the clock driven straight from the bench source. At fast_hot it equals the charge of the 7.5 fF of clock pins at 1.95 V and 50 MHz (0.73 uA), and at tt the buffer's own switching takes it above the pins' 0.68 uA. In read mode, with all 13 flip-flops clocked, vccd draws about 10 uA at fast_hot.
+The clock buffer column was measured before the direction input. The power bench runs the shared timing 2 us later: the wake request rises at 2.2 us, bias_en and boost at the 2.27 us edge, and boost falls at 4.27 us. Power-down current is the average from 1 to 2 us, 50 clock periods after the reset, and active power the average from 5.5 to 6 us. The vccd current is the sequencer's and its clock buffer's, since the level shifters draw none in either state. At fast_hot it is 2.23 uA against the 5 uA budget, because only the two wake synchroniser flip-flops, the latch and the gate see the clock while wake is low. The clock buffer column is the rise over the same run without bypass and with the clock driven straight from the bench source. At fast_hot it equals the charge of the 7.5 fF of clock pins at 1.95 V and 50 MHz (0.73 uA), and at tt the buffer's own switching takes it above the pins' 0.68 uA. In read mode, with all 13 flip-flops of the netlist before the direction input clocked, vccd drew about 10 uA at fast_hot.
 
-Active power is specified at 3.3 V, so the deck runs to 6 us only at that supply. At any other supply, fast_hot included, .csparam sets the stop time to 2.1 us, after the power-down window and before the wake request, and the deck prints no p_active_mw. That cut the fast_hot run from 387 to 124 s of CPU (schematic, without bypass), and to about 90 s with bypass. Note that `signoff sim ... power --corner tt,fast_hot` then reports power_active as not measured at fast_hot, because --corner replaces each row's own corners. Without --corner each row keeps its own, and both rows are met (power_active 56.44 mW at tt, current_pd 2.313 uA at fast_hot).
+Active power is specified at 3.3 V, so the deck runs to 6 us only at that supply. At any other supply, fast_hot included, .csparam sets the stop time to 2.1 us, after the power-down window and before the wake request, and the deck prints no p_active_mw. That cut the fast_hot run from 387 to 124 s of CPU (schematic, without bypass), and to about 90 s with bypass. Note that `signoff sim ... power --corner tt,fast_hot` then reports power_active as not measured at fast_hot, because --corner replaces each row's own corners. Without --corner each row keeps its own, and both rows are met (power_active 57.39 mW at tt, current_pd 2.315 uA at fast_hot, CI run).
 
 ## Mismatch samples and CI time
 
-The wake_mismatch row runs its 50 samples (10 at each corner) on the pulsed wake bench, benches/wake_pulsed.sp, which is the wake bench with en and boost from bench pulses through 1 kohm at 0.25 and 2.25 us, the sequencer's own edges. Its quiet window, tone and post-processing are those of the wake bench. A run takes about 35 s (tt, extracted core, CI run), where the wake bench with the sequencer takes about 450 s, and 55 runs of the latter would need about 25,000 CPU seconds, close to an hour on 8 cores. The wake bench with the sequencer keeps the nominal rows at every corner (wake, release_error, read, read_typical and wake_1us). Against the bench pulses of before, CI gains about 2,500 CPU seconds for those five runs and about 900 for the two power runs, some 7 minutes on 8 cores. At tt on the extracted core the two benches agree within 0.06 mV of release_error (1.007 mV with the sequencer, 1.063 mV with pulses), with t_wake_us 2.051 and 2.05 and read_gain_db 31.45 in both. The ten fast_hot samples of the pulsed bench (extracted core) took 542 CPU seconds in all, and each gave t_wake_us = 2.05 with release_error from 0.96 to 2.07 mV.
+The wake_mismatch row runs its 50 samples (10 at each corner) on the pulsed wake bench, benches/wake_pulsed.sp, which is the wake bench with en and boost from bench pulses through 1 kohm at 0.27 and 2.27 us, the sequencer's own edges, and dir from the bench. Its quiet window, tone and post-processing are those of the wake bench. A run takes about 35 s (tt, extracted core, CI run), where the wake bench with the sequencer takes about 450 s, and 55 runs of the latter would need about 25,000 CPU seconds, close to an hour on 8 cores. The wake bench with the sequencer keeps the nominal rows at every corner (wake, release_error, read, read_typical and wake_1us). Against the bench pulses of before, CI gains about 2,500 CPU seconds for those five runs and about 900 for the two power runs, some 7 minutes on 8 cores. At tt on the extracted core the two benches agree within 0.06 mV of release_error (1.007 mV with the sequencer, 1.063 mV with pulses), with t_wake_us 2.051 and 2.05 and read_gain_db 31.45 in both. The ten fast_hot samples of the pulsed bench (extracted core) took 542 CPU seconds in all, and each gave t_wake_us = 2.05 with release_error from 0.96 to 2.07 mV.
