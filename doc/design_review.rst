@@ -335,9 +335,10 @@ calculation with the kit's numbers.
      - Tried and not kept: a servo with every branch 2.7 times wider at the
        same boost density (gm/Id 19.1 per volt at tt, a 231 uA tail at
        slow_hot) gave release_step 0.97 and 1.01 mV in the worst of 30
-       samples, but with the bias start still slow it did not wake in 1 us
-       at the slow corners, and its common-mode move at the release broke
-       the model's agreement (``doc/attempts/wake_1us.md``).
+       samples (0.59 and 0.63 mV with its start circuits), but with the
+       bias start still slow it did not wake in 1 us at the slow corners,
+       and its common-mode move at the release broke the model's agreement
+       (``doc/attempts/wake_1us.md``).
      - Pending (``wake_1us``, ``wake_1us_plan``).
    * - P4
      - A dir synchroniser clocked through power-down costs 2.4 uA, and one

@@ -643,3 +643,27 @@ Start bypass with its n-well on the line side (element bias, tt, extracted)
    junction when the unselected source's gates were clamped to vdd. The read-mode
    element drop fell from 225 to 168 mV and supply rejection to 49.7 dB. The
    wells stay on vdd.
+
+Gates' common mode slow with the servo's own lines up (split bench, slow_hot, extracted)
+   At full imbalance the CMFB gives two sink units a side to about 27 pF on each
+   gate, and the input tail and sinks came up before pfold, so fold1 and fold2
+   fell to 0 V and pulled the gates down. Slewing and the fold recovery took
+   about 200 ns. Followers from vcm, on only while en and boost are high, now
+   lift the gates in the first 40 to 60 ns.
+
+Followers left on in read mode (split bench, slow_hot, extracted)
+   With their gates tied to vcm, the follower on g2 (0.1 V below vcm) conducted
+   in read, and the output moved 2.6 to 7.5 mV from its read operating point.
+   Their gate is now switched to vss outside boost, through 600 kohm, because a
+   hard turn-off put a 4.0 mV step on the output at fast_cold.
+
+Midpoint fast replica left off by body effect (bias start bench, slow_cold, extracted)
+   The switches that join the fast midpoint replica had their wells on vdd, and
+   at 1.75 V the body effect left them nearly off, so the fast leg never reached
+   the output. Their wells now sit on their sources.
+
+Midpoint core held by a long precharge window (bias start bench, slow_cold, extracted)
+   Precharging pg for the whole 230 ns window forced the core current with pg at
+   1.25 V against 1.335 V, and the fast replica carried vcm 0.15 V past its value,
+   which then took the replica's 130 ns to decay. amp and pg are precharged for
+   about 70 ns only, and the long window keeps the fast replica alone.

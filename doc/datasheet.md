@@ -224,7 +224,7 @@ The input stage core (M1 and M2, their cascodes, the loads, the 4 mA sinks and t
 
 These stand in signoff/pending, and CI prints them.
 
-- wake_1us (stretch) is missed: 2.07 us at every corner and sample, because the wake time is the hold of 100 cycles plus the synchronisers. Three attempts at a hold of 40 cycles, with a denser servo boost and the bias lines started from replicas, woke in 0.87 us at tt and fast_hot but not at the slow corners (doc/attempts/wake_1us.md).
+- wake_1us (stretch) is missed: 2.07 us at every corner and sample, because the wake time is the hold of 100 cycles plus the synchronisers. Four attempts at a hold of 40 cycles, with a denser servo boost and the bias lines started from replicas, woke in 0.87 us at tt, fast_hot and fast_cold but not at slow_hot and slow_cold (doc/attempts/wake_1us.md).
 - input_stage:spec:noise_10meg is held open by signoff until every cell of the noise bench is drawn. Only the input stage core is, and with it extracted the row is met at every corner.
 - Three targets are missed: 65 dB of supply rejection, 45 dB of CMRR in every sample with the bias reversed, and 29 to 33 dB of gain at every corner.
 - The wake-up and direction change within 1 us, the rest of the channel drawn and the macro of several channels are not built yet.

@@ -2,7 +2,7 @@
 
 The channel wakes in 2.07 us because boost is held for 100 cycles, and every step before the release needs that long at the slow corners: the bias lines, the element current and the gates' common mode come up about 0.8 us after en, and C_diff then slews at 0.41 V/us. Revision 5 of the architecture budgets 0.25 us for the bias start, 0.23 us for the slewing and 0.15 us for the settling, so that a hold of about 40 cycles covers them and the wake ends 0.87 us after the request.
 
-Three attempts were built on two netlists at once and run together at a hold of 40 cycles. None of them is in the netlists of the channel, because each missed at the slow corners and the last one broke the model's agreement.
+Four attempts were built on two netlists at once and run together at a hold of 40 cycles. None of them is in the netlists of the channel, because each missed at the slow corners and the denser servo broke the model's agreement.
 
 ## What was changed
 
@@ -49,4 +49,24 @@ The servo's slewing met its budget on its own: 0.22 V in 0.205 us at slow_hot (1
 
 Besides the slow corners, the denser servo left the gates' common mode moving 47 mV at slow_hot and 13 mV at fast_cold after the release (16 and 7 mV as built), and vcm up to 23 mV. The model feeds that move through its common-mode term and predicted a wake of 7.95 us at slow_hot against 2.05 us on the transistors at a hold of 100 (model_wake 288%). Its boosted settling, timed from the gates' common mode, came out 40 to 45% early, because the channel's held settling was still set by the slow bias lines. The other rows held on the denser servo: release_step 0.97 and 1.01 mV in the worst of 30 samples at tt (1.44 and 1.45 mV as built), f_high 74.9 MHz or more, CMRR 49.5 and 45.7 dB in the worst of 30 samples at tt, supply rejection 61.1 dB or more, and phase margins of 69.9 degrees or more.
 
-The next attempt needs a start path for vcm, the input_bias lines and the second stage's bias on the scale of the bias_gen replicas, a servo start chain under about 0.15 us, and a common-mode move at the release small enough that the model's common-mode term agrees again.
+## Fourth attempt
+
+The fourth attempt took the third attempt's two netlists further on three of the four slow steps.
+
+- In servo_ota, a 0.29 pF capacitor from en_hv to ibn_ota puts most of the glide capacitor's charge in at the enable, and two followers (NMOS from vdd, bodies on their sources) lift g1 and g2 towards vcm while en and boost are high. The followers' gate is switched to vss through 600 kohm at the release, because a hard turn-off put a 4.0 mV step on the output at fast_cold. With ibn_ota and vcm ideal at en, the gates' common mode now reaches 90% 144 to 165 ns after en (314 to 369 ns in the third attempt).
+- In midpoint_core, amp and pg are precharged from replicas for about 70 ns, and for about 450 ns four more XMPO units feed a replica on a quarter of the midpoint resistor, joined to the output only through switches that are on in that window. vcm settles 0.51 to 0.83 us after en (0.86 to 1.30 us before).
+- In second_stage, pbias and nbias are tied to sixteen replicas of their devices for about 140 ns. pbias is up in 0.11 to 0.16 us, but nbias takes 0.38 to 0.64 us, because it steps 20 to 57 mV low when the window ends and dips again when x and y leave vdd as the input stage starts.
+
+| Corner | t_wake | release_error |
+|---|---|---|
+| tt | 0.87 us | 1.03 mV |
+| fast_hot | 0.87 us | 1.97 mV |
+| fast_cold | 0.87 us | 2.82 mV |
+| slow_cold | 66.47 us | 3.69 mV |
+| slow_hot | 82.1 us | 6.48 mV |
+
+Three corners now wake in 0.87 us. At slow_hot and slow_cold the output starts to move 0.23 and 0.38 us after en, the boosted settling ends at the release, and after it the output drifts to 17.8 mV (slow_hot, 25.7 us after the release) and 13.5 mV (slow_cold, 21.0 us) before the read loop brings it back. The gates' common mode still moves 47 mV at slow_hot after the release, about half of it vcm pulled through XCVCM as ncas drifts in read mode, and the element-bias source currents are still settling there (0.95 to 0.99 us after en), so the drift has two candidate sources that have not been separated.
+
+The rows run on the fourth attempt's servo held: release_step 0.593 and 0.628 mV in the worst of 30 samples at tt, supply rejection 61.00 dB or more, phase margins 68.5 degrees or more, f_high 74.85 MHz or more. On its bias netlists the midpoint (808.3 to 832.4 mV), midpoint_start, midpoint_stability (69.1 degrees), supply rejection (62.26 dB or more), CMRR at tt (47.04 dB in the worst of 30 samples) and the power-down current (+1.8 nA) held. The model bench with the denser servo still misses model_settle (31 to 37%), because its bias start is taken from the gates' common mode while the channel's held settling is set by the other lines.
+
+The next attempt needs the input_bias lines, the element sources and the second stage's nbias under 0.25 us at the slow corners, a read-mode common mode that does not drift after the release (ncas and nbias settled, or vcm stiffer in read), and a model whose bias start follows the slowest line rather than the gates alone.
