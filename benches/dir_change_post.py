@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from measure import CLOCK_PERIOD, HOLD_CYCLES, MeasureError, boost_edges, held_current, read_columns, read_op, \
-    release_error, tone_gain_db, wake_events, wake_time
+from measure import MeasureError, boost_edges, check_hold, held_current, read_columns, read_op, release_error, \
+    tone_gain_db, wake_events, wake_time
 
 # output window around the new read-mode value
 WINDOW = 5e-3
@@ -16,8 +16,6 @@ RELEASE_SPAN = 200e-9
 TONE_SETTLE = 1e-6
 # the selected sources are judged over the last half microsecond of the hold
 HELD_SPAN = 0.5e-6
-BOOST_HOLD = HOLD_CYCLES * CLOCK_PERIOD
-HOLD_TOLERANCE = 2e-9
 # logic levels in the new direction's read mode
 LOGIC_HIGH = 1.4
 LOGIC_LOW = 0.1
@@ -40,9 +38,7 @@ def main():
         signals = (wave["out"], request, wave["boost"], wave["sig"])
         _, _, t_tone = wake_events(time, *signals[1:])
         t_boost, t_release = boost_edges(time, wave["boost"])
-        if abs(t_release - t_boost - BOOST_HOLD) > HOLD_TOLERANCE:
-            raise MeasureError(f"boost was held {(t_release - t_boost) * 1e6:.4g} us, not the "
-                               f"{BOOST_HOLD * 1e6:.4g} us of hold_cycles = {HOLD_CYCLES}")
+        check_hold(t_boost, t_release)
 
         # dir = 1 selects top_n and bottom_p, dir = 0 top_p and bottom_n
         selected = ("top_n", "bottom_p") if read["dir_read"] > LOGIC_HIGH else ("top_p", "bottom_n")

@@ -8,6 +8,7 @@ import numpy as np
 # the sequencer's default boost hold, in periods of its 50 MHz clock
 HOLD_CYCLES = 100
 CLOCK_PERIOD = 20e-9
+HOLD_TOLERANCE = 2e-9
 
 
 class MeasureError(Exception):
@@ -139,6 +140,14 @@ def boost_edges(time, boost):
     level = _mid_level(boost, "boost")
     t_boost = crossing(time, boost, level, rising=True)
     return t_boost, crossing(time, boost, level, rising=False, after=t_boost)
+
+
+def check_hold(t_boost, t_release):
+    """Raise unless boost was held for the default hold within HOLD_TOLERANCE."""
+    held = t_release - t_boost
+    if abs(held - HOLD_CYCLES * CLOCK_PERIOD) > HOLD_TOLERANCE:
+        raise MeasureError(f"boost was held {held * 1e6:.4g} us, not the "
+                           f"{HOLD_CYCLES * CLOCK_PERIOD * 1e6:.4g} us of hold_cycles = {HOLD_CYCLES}")
 
 
 def sequencer_edges(time, en, boost):

@@ -610,8 +610,8 @@ def main():
     try:
         runs = Runs(folder, header, netlist)
         parameters, release, figures, noise = block_parameters(runs)
-        short_folder = runs.release("release_short", SHORT_HOLD_CYCLES, T_TONE)
-        release_short = release_moves(read_release(os.path.join(short_folder, "release.dat")), parameters,
+        release_short_folder = runs.release("release_short", SHORT_HOLD_CYCLES, T_TONE)
+        release_short = release_moves(read_release(os.path.join(release_short_folder, "release.dat")), parameters,
                                       short.t_release, glide=release, kick=release)
         predicted = hoist_model.wake(parameters, default, release, quiet=T_TONE - default.t_release)
         hold = hoist_model.minimum_hold(parameters, default, release, period=CLOCK_PERIOD)

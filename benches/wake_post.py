@@ -3,8 +3,8 @@
 import os
 import sys
 
-from measure import (CLOCK_PERIOD, HOLD_CYCLES, MeasureError, direction_held, read_columns, read_op, release_error,
-                     sequencer_edges, tone_gain_db, wake_events, wake_time)
+from measure import (MeasureError, check_hold, direction_held, read_columns, read_op, release_error, sequencer_edges,
+                     tone_gain_db, wake_events, wake_time)
 
 # output window around the read-mode value
 WINDOW = 5e-3
@@ -16,8 +16,6 @@ TONE_SETTLE = 1e-6
 # vss, dir at either
 EN_HIGH = 1.4
 LOGIC_LOW = 0.1
-BOOST_HOLD = HOLD_CYCLES * CLOCK_PERIOD
-HOLD_TOLERANCE = 2e-9
 # dir must hold its read-mode level within this from just after en rises
 DIR_BAND = 0.2
 DIR_SETTLE = 2e-9
@@ -37,9 +35,7 @@ def main():
         signals = (wave["out"], wave["wake"], wave["boost"], wave["sig"])
 
         t_enable, t_boost, t_release = sequencer_edges(time, wave["en"], wave["boost"])
-        if abs(t_release - t_boost - BOOST_HOLD) > HOLD_TOLERANCE:
-            raise MeasureError(f"boost was held {(t_release - t_boost) * 1e6:.4g} us, not the "
-                               f"{BOOST_HOLD * 1e6:.4g} us of hold_cycles = {HOLD_CYCLES}")
+        check_hold(t_boost, t_release)
         direction_held(time, wave["dir"], t_enable + DIR_SETTLE, read["dir_read"], DIR_BAND)
 
         wake_s, reason = wake_time(time, *signals, out_read, WINDOW)

@@ -244,3 +244,11 @@ def test_read_value_fails_on_garbled_input():
         read_value(os.path.join(CASES, "op_garbled.dat"))
     with pytest.raises(MeasureError):
         read_value(os.path.join(CASES, "missing.dat"))
+
+
+def test_check_hold_takes_the_default_hold_and_refuses_one_cycle_more_or_less():
+    from measure import CLOCK_PERIOD, HOLD_CYCLES, check_hold
+    check_hold(0.27e-6, 0.27e-6 + HOLD_CYCLES * CLOCK_PERIOD + 1e-9)
+    for cycles in (HOLD_CYCLES - 1, HOLD_CYCLES + 1, 2 * HOLD_CYCLES):
+        with pytest.raises(MeasureError, match="boost was held"):
+            check_hold(0.27e-6, 0.27e-6 + cycles * CLOCK_PERIOD)
