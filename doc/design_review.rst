@@ -363,3 +363,10 @@ calculation with the kit's numbers.
        release_step .op bench with the bias reversed.
      - Row ``release_step_reversed`` (30 samples); the CPU of ``.ci/run``
        in the README.
+   * - P6
+     - Power-down: the kit's cell netlists leave out junction and wiring
+       charge, so current_pd reads low; a reference left on flows into iref;
+       vccd at 0 V under vdd turns blocks on.
+     - medium
+     - Stated in the datasheet.
+     - Documents only.

@@ -53,7 +53,7 @@ The datasheet holds the full table. In short, from the CI run of `signoff run si
 | cmrr_reversed (cmrr, dir = 1, 30 samples a corner), dB | at least 40 | 45.67 (worst sample) | 43.18 fast_hot, dir = 1 sample 3 |
 | cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 |  | 47.95 slow_cold at 85 C sample 20 |
 | power_active (power), mW | at most 120 | 57.39 | 57.39 tt |
-| current_pd (power, clocked sequencer and its clock pin), uA | at most 10 |  | 2.315 fast_hot |
+| current_pd (power, vdd and vccd, clocked sequencer and its clock pin), uA | at most 10 |  | 2.315 fast_hot on the kit's cell netlists, which carry no junction areas or wiring capacitance, so the figure is low |
 | midpoint (midpoint, both directions), mV | 770 to 870 | 819.3 | 808.3 slow_cold, dir = 0, 832.4 fast_hot, dir = 1 |
 | midpoint_start (midpoint_start), mV | at most 10 | 0.5706 | 1.219 slow_cold |
 | midpoint_stability (midpoint_stab), deg | at least 60 | 84.66 | 69.16 fast_cold |

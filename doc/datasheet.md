@@ -9,7 +9,7 @@ The analog channel (hoist_channel) runs from vdd (3.0 to 3.6 V) and takes a 20 u
 | Pin | Block | Direction | Function |
 |---|---|---|---|
 | vdd | channel | supply | 3.0 to 3.6 V |
-| vccd | both | supply | 1.6 to 1.95 V, the sequencer and the channel's level shifters |
+| vccd | both | supply | 1.6 to 1.95 V, the sequencer and the channel's level shifters. It must be up whenever vdd is: with vccd at 0 V the level shifters' outputs float and parts of the channel turn on. |
 | vss | both | ground | |
 | iref | channel | input | 20 uA reference current into the pin, clamped to vss in power-down |
 | en | channel | input | enable, 1.8 V logic, from bias_en |
@@ -29,12 +29,12 @@ The analog channel (hoist_channel) runs from vdd (3.0 to 3.6 V) and takes a 20 u
 
 | Mode | en | boost | What the channel does |
 |---|---|---|---|
-| Power-down | 0 | x | Every mirror gate at its rail, g1 and g2 pulled to vss, iref clamped to vss, no static path. |
+| Power-down | 0 | x | Every mirror gate at its rail, g1 and g2 pulled to vss, iref clamped to vss, no static path from vdd or vccd. A reference left on keeps its 20 uA flowing into iref and through the clamp, so switch it off in power-down where that current counts. |
 | Wake | 1 | 1 | Bias on, the servo's currents scaled up 336 times, the bias-line filters bypassed. |
 | Read | 1 | 0 | The servo at its read transconductance, the filters in. |
 | Direction change | 1 | 1 | dir flipped: the newly selected pair of bridge sources is released and charged through its own filter bypasses, the other pair clamped off, the servo boosted as in a wake. |
 
-The sequencer makes the wake and direction-change modes. When wake rises it passes two synchroniser flip-flops, and dir passes two of its own, clocked from the first wake stage on. bias_en and boost rise together on the edge after dir is through, three clock edges after wake was first sampled, and bias_dir takes the direction. Boost is held for exactly hold_cycles clock periods and then falls on the same edge that raises ready. While bias_en is high, a change of the synchronised dir moves bias_dir and restarts the hold in the same way, also in the middle of a hold, so a direction change reaches the channel two clock edges after dir is first sampled. Dropping wake clears bias_en, boost and ready, a new wake starts the count again, a direction changed in power-down is loaded at the next enable without a second hold, and hold_cycles = 0 enables the channel or changes its direction with no boost at all. While wake is low only the synchroniser and the clock-gate latch see the clock, so the sequencer draws about 1.5 uA from vccd in power-down at fast_hot.
+The sequencer makes the wake and direction-change modes. When wake rises it passes two synchroniser flip-flops, and dir passes two of its own, clocked from the first wake stage on. bias_en and boost rise together on the edge after dir is through, three clock edges after wake was first sampled, and bias_dir takes the direction. Boost is held for exactly hold_cycles clock periods and then falls on the same edge that raises ready. While bias_en is high, a change of the synchronised dir moves bias_dir and restarts the hold in the same way, also in the middle of a hold, so a direction change reaches the channel two clock edges after dir is first sampled. Dropping wake clears bias_en, boost and ready, a new wake starts the count again, a direction changed in power-down is loaded at the next enable without a second hold, and hold_cycles = 0 enables the channel or changes its direction with no boost at all. While wake is low only the synchroniser and the clock-gate latch see the clock, so only those cells draw from vccd in power-down.
 
 ## Wake-up
 
@@ -156,7 +156,7 @@ Every row of the specification and of the project is below. Figures come from th
 | cmrr_reversed (cmrr, dir = 1, 30 samples a corner), dB | at least 40 | 45.67 (worst sample) | 43.18 fast_hot, dir = 1 sample 3 |
 | cmrr_slow_hot_slow_passives (cmrr, 30 samples, slow_cold at 85 C), dB | at least 40 |  | 47.95 slow_cold at 85 C sample 20 |
 | power_active (power), mW | at most 120 | 57.39 | 57.39 tt |
-| current_pd (power, clocked sequencer and its clock pin), uA | at most 10 |  | 2.315 fast_hot |
+| current_pd (power, vdd and vccd, clocked sequencer and its clock pin), uA | at most 10 |  | 2.315 fast_hot on the kit's cell netlists, which carry no junction areas or wiring capacitance, so the figure is low |
 | midpoint (midpoint, both directions), mV | 770 to 870 | 819.3 | 808.3 slow_cold, dir = 0, 832.4 fast_hot, dir = 1 |
 | midpoint_start (midpoint_start), mV | at most 10 | 0.5706 | 1.219 slow_cold |
 | midpoint_stability (midpoint_stab), deg | at least 60 | 84.66 | 69.16 fast_cold |
@@ -210,7 +210,7 @@ The model reads the upper band edge 5 to 14% low, because the second stage's inp
 
 ## Sequencer implementation
 
-The sequencer (rtl/wake_sequencer.sv) synthesises to 77 sky130_fd_sc_hd cells, 18 of them dfrtp_1, with the clock gate as a dlxtn_1 latch and an and2 gate. The stock ORFS flow places and routes it in a 50 um square at two corners, with the clock tree built on the gated clock only (flow bench). Its figures are in the table above. OpenSTA's power report of the routed netlist at ff_100C_1v95 gives 4.1 uA in power-down with the clock running (flow bench), where the power bench's synthesised netlist at fast_hot draws about 1.5 uA besides its clock buffer. The routed netlist adds hold buffers and the gated clock tree, and the report's corner is 15 C hotter, but the gap has not been traced further.
+The sequencer (rtl/wake_sequencer.sv) synthesises to 77 sky130_fd_sc_hd cells, 18 of them dfrtp_1, with the clock gate as a dlxtn_1 latch and an and2 gate. The stock ORFS flow places and routes it in a 50 um square at two corners, with the clock tree built on the gated clock only (flow bench). Its figures are in the table above. OpenSTA's power report of the routed netlist at ff_100C_1v95 gives 4.1 uA in power-down with the clock running (flow bench), where the power bench's synthesised netlist at fast_hot draws about 1.5 uA besides its clock buffer. The routed netlist adds hold buffers and the gated clock tree, and the report's corner is 15 C hotter, and most of the gap is the junction and wiring capacitance that the kit's cell netlists leave out.
 
 In the channel benches the synthesised netlist runs at transistor level on vccd, with hold_cycles tied to 100 and its clock, reset, wake request and direction request through 1 kohm with 200 ps edges, and its bias_dir drives the channel's dir. The wake bench stops the clock six cycles after ready, because a running clock costs about 540 to 620 s of CPU for every 10 us of quiet window. Over 10 us with the clock running the output moved by at most 6 uV (fast_hot), but the full window is not simulated that way. The wake_mismatch samples run on a copy of the wake bench whose en and boost come from bench pulses at the sequencer's own edges (0.27 and 2.27 us), because a wake run with the sequencer takes about 450 s.
 

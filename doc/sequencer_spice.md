@@ -76,6 +76,8 @@ A bypassed transistor keeps a current that may be off by reltol of its value, up
 | fast_hot | 2.315 | 2.234 | 0.73 | not run |
 | tt | 1.881 | 1.876 | 0.82 | 57.39 |
 
+The sequencer in these runs is made of the kit's sky130_fd_sc_hd SPICE cell netlists, which carry no junction areas or wiring capacitance, so the power-down figures are low.
+
 The clock buffer column was measured before the direction input. The power bench runs the shared timing 2 us later: the wake request rises at 2.2 us, bias_en and boost at the 2.27 us edge, and boost falls at 4.27 us. Power-down current is the average from 1 to 2 us, 50 clock periods after the reset, and active power the average from 5.5 to 6 us. The vccd current is the sequencer's and its clock buffer's, since the level shifters draw none in either state. At fast_hot it is 2.23 uA against the 5 uA budget, because only the two wake synchroniser flip-flops, the latch and the gate see the clock while wake is low. The clock buffer column is the rise over the same run without bypass and with the clock driven straight from the bench source. At fast_hot it equals the charge of the 7.5 fF of clock pins at 1.95 V and 50 MHz (0.73 uA), and at tt the buffer's own switching takes it above the pins' 0.68 uA. In read mode, with all 13 flip-flops of the netlist before the direction input clocked, vccd drew about 10 uA at fast_hot.
 
 Active power is specified at 3.3 V, so the deck runs to 6 us only at that supply. At any other supply, fast_hot included, .csparam sets the stop time to 2.1 us, after the power-down window and before the wake request, and the deck prints no p_active_mw. That cut the fast_hot run from 387 to 124 s of CPU (schematic, without bypass), and to about 90 s with bypass. Note that `signoff sim ... power --corner tt,fast_hot` then reports power_active as not measured at fast_hot, because --corner replaces each row's own corners. Without --corner each row keeps its own, and both rows are met (power_active 57.39 mW at tt, current_pd 2.315 uA at fast_hot, CI run).
