@@ -88,7 +88,7 @@ The wake bench stops the clock six cycles after ready and holds it low for the r
 
 ### CI time
 
-.ci/run must stay under 10,000 s of CPU on an idle machine, so that it lands on a 2-core machine within 120 minutes. The last whole run, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 22 min 21 s on 8 cores and 7,708 s of CPU (7,544 s user, 164 s system). The run before it, on the same netlists and benches, took 8,788 s, and the two before that, without the direction input and the model's short-hold runs, took 8,172 and 7,899 s. Before the three bench changes below CI took 10,712 and 12,863 s. The small-signal benches (ac, noise, cmrr, psrr) start from benches/nodesets.spice, the read-mode node voltages at slow_cold in both directions, which `make nodesets` writes from the op_seed bench and a test holds to the current netlists. From ngspice's junction start every operating point of the channel fell back to gmin stepping, about 2,700 Newton iterations, because the channel has more than one DC solution and direct Newton fails. From the nodesets the same solution comes in 12 to 35 iterations at every locked corner, where nodesets taken at tt or at a hot corner sent slow_cold back to gmin stepping. The 330 CMRR samples went from 2,587 to 686 s, and CMRR moved by 0.12 dB at most in 24 samples compared. The pulsed wake and direction change benches pace their steps every 4 ns over the wake and every 16 ns over the tone, in place of every 2 ns. That halves their points, and the release error moved by 0.02 mV at most. The wake bench with the sequencer keeps 2 ns while the clock runs, because at fast_hot its counter held boost for 102 cycles with 4 ns (doc/failures.rst), and takes a 100 ns step limit over the quiet window with Gear integration. The fast_hot power run ends after its power-down window, and only the power bench takes device bypass, which moved the wake figures by millivolts. The largest costs, as timed in the 8,788 s run, are the five wake runs with the sequencer on transistors (2,539 s, against 2,065 s before the direction input), the 50 pulsed wake samples (1,771 s), the power run at tt (568 s), the model bench's five corners (about 710 s, twice what they took before the release kick and the short-hold release run) and the 60 release samples (416 s), whose two operating points still step gmin, because a nodeset from read mode does not help the boost-mode op and would move release_step, 0.05 mV from its limit, by the op's own tolerance.
+.ci/run must stay under 10,000 s of CPU on an idle machine, so that it lands on a 2-core machine within 120 minutes. The last whole run, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 23 min 4 s on 8 cores and 8,066 s of CPU (7,897 s user, 169 s system). The two runs before it, on the same netlists and benches, took 7,708 and 8,788 s, and the two before that, without the direction input and the model's short-hold runs, took 8,172 and 7,899 s. Before the three bench changes below CI took 10,712 and 12,863 s. The small-signal benches (ac, noise, cmrr, psrr) start from benches/nodesets.spice, the read-mode node voltages at slow_cold in both directions, which `make nodesets` writes from the op_seed bench and a test holds to the current netlists. From ngspice's junction start every operating point of the channel fell back to gmin stepping, about 2,700 Newton iterations, because the channel has more than one DC solution and direct Newton fails. From the nodesets the same solution comes in 12 to 35 iterations at every locked corner, where nodesets taken at tt or at a hot corner sent slow_cold back to gmin stepping. The 330 CMRR samples went from 2,587 to 686 s, and CMRR moved by 0.12 dB at most in 24 samples compared. The pulsed wake and direction change benches pace their steps every 4 ns over the wake and every 16 ns over the tone, in place of every 2 ns. That halves their points, and the release error moved by 0.02 mV at most. The wake bench with the sequencer keeps 2 ns while the clock runs, because at fast_hot its counter held boost for 102 cycles with 4 ns (doc/failures.rst), and takes a 100 ns step limit over the quiet window with Gear integration. The fast_hot power run ends after its power-down window, and only the power bench takes device bypass, which moved the wake figures by millivolts. The largest costs, as timed in the 8,788 s run, are the five wake runs with the sequencer on transistors (2,539 s, against 2,065 s before the direction input), the 50 pulsed wake samples (1,771 s), the power run at tt (568 s), the model bench's five corners (about 710 s, twice what they took before the release kick and the short-hold release run) and the 60 release samples (416 s), whose two operating points still step gmin, because a nodeset from read mode does not help the boost-mode op and would move release_step, 0.05 mV from its limit, by the op's own tolerance.
 
 ## Use
 
